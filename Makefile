@@ -1,0 +1,24 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/eisfir.toml
+
+.PHONY: all build test sim signoff window clean
+
+all: build
+
+-include mk/sequencer.mk
+
+build: $(SEQUENCER_OUTPUTS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# typical whole-macro run, sequencer live, with its figures
+sim: build
+	$(SIGNOFF) sim $(CONFIG) function --corner typical
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The architecture was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's state sequences and the CPU time of the longest run. Each finding below is a failing case of the original plan, the fix now in the design, and the run that covers it. A cover marked *not built* is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A window optimised from 95 kHz kept 44.1 dB after 8-bit rounding, and the stopband budget then summed to -39.3 dB.
+     - serious
+     - Band edge at 100 kHz, LP bound 47.4 dB, 46.7 dB after a rounding search. Budget restated to -42.0 dB.
+     - ``tests/test_window.py`` asserts the rounded table's rejection; stopband_model (*not built*)
+   * - 2
+     - The first frame strobes banks without a complete window (path B bank 1 at n = 54 holds half a window).
+     - serious
+     - Strobes at n = 4 and 54 of the first frame are suppressed.
+     - wakeup bench; logic_bench (*not built*)
+   * - 3
+     - Stale charge survives OFF and reset, up to 83% of a window after en falls mid-window.
+     - serious
+     - WAKE resets all four banks and out; en falling or reset leads through OFF and WAKE.
+     - wakeup bench, whose second wake follows en dropped mid-window; logic_bench (*not built*)
+   * - 4
+     - Reset and int closed together in WAKE leave the amplifier open loop, so the first sample errs by about 1%.
+     - serious
+     - Reset with int open for 4 clocks, then the amplifier follows vcm through the zero-charge bank 1.
+     - wakeup bench at +80% and -80% of full scale
+   * - 5
+     - Long NMOS gate pulls alone leak 165 to 264 nA at 85 C, and a start-up injector fights the pd pull.
+     - serious
+     - pd opens a series device in every branch, start-up included.
+     - powerdown bench; startup bench prints the bias block's off current
+   * - 6
+     - The integrator's virtual ground compresses the ladder current by 1.9% at code 255 with 3 MHz of GBW.
+     - serious
+     - GBW of 6 MHz or more. The model takes per-code conductance from the ladder, amplifier and bank together.
+     - ota bench (GBW); agreement and stopband_model (*not built*)
+   * - 7
+     - 100 kHz sat on a steep slope near a null, so any unmodelled residual broke the agreement row.
+     - serious
+     - 100 kHz is now the band edge. The model carries vg compression, ladder conductance and coupling through vin.
+     - agreement (*not built*)
+   * - 8
+     - The CPU budget was three times low for 400 to 550 PSP devices.
+     - serious
+     - Image cut to 6 samples of 110 us, minutes set per bench, CPU seconds a clock measured on the first whole-macro deck.
+     - CPU figures in the datasheet; the CI duration
+   * - 9
+     - Gain rises 17.6% at slow_cold, so full scale drives the amplifier past its budgeted swing.
+     - serious
+     - Amplifier designed for vcm +/- 0.28 V at slow_cold. Full-scale tones in the stopband bench exercise the swing.
+     - stopband and function at slow_cold
+   * - 10
+     - The plan read the wrong plate, which made the channel inverting.
+     - minor
+     - Plates named by role. The vg plate is read onto out, so the channel is non-inverting.
+     - function bench prints the signed gain (``gain_vv``)
+   * - 11
+     - The planted ladder fault moved the model only for bits 4 to 7, and a drawn ladder hides schematic slips from the model.
+     - serious
+     - The model-moving fault crosses code bits 7 and 6 at the ladder in the path netlist.
+     - fault crossed_code_bits on stopband_model (*not built*)
+   * - 12
+     - Make-before-break with 2 ns of control skew shares charge between banks and between out reset and a read.
+     - serious
+     - Break-before-make inside the bank across both banks of a path, and inside the core between orst and every read.
+     - image bench; a recorded run with 2 ns of skew (*not built*)
+   * - 13
+     - Control bits decoded from a counter can glitch.
+     - serious
+     - Every control bit comes straight from a flip-flop.
+     - a test on the synthesised netlist (*not built*)
+   * - 14
+     - The start-up row passed a start-up branch that never turns off.
+     - serious
+     - Start-up time runs until the start-up branch carries under 1% of the bias current. A 1 ms ramp is added.
+     - startup bench
+   * - 15
+     - The stability bench had no DC operating point and never varied the output level.
+     - serious
+     - A large inductor closes DC, Tian's probe breaks the loop, codes 0, table[1] and 255 and outputs at vcm and +/- 0.27 V.
+     - stability bench
+   * - 16
+     - A bench vcm of 1 kohm and 100 nF settles over 100 us, so the first sample reads 0.25% low.
+     - minor
+     - Bench vcm is 0.6 V behind 100 ohm with 10 nF.
+     - wakeup bench
+   * - 17
+     - The wake-up criterion had no reference or level.
+     - serious
+     - abs(first - final) <= 0.005 abs(final - vcm) at +80% and -80% of full scale, final from later samples of the same bank.
+     - wakeup bench
+   * - 18
+     - Transmission gates at vcm have a dead zone at slow_cold with short NMOS.
+     - serious
+     - Gates at vcm use L of 0.3 um or more, width set at slow_cold. The oa gate is sized for the swing.
+     - ladder bench at slow_cold; stability; active_power
+   * - 19
+     - rppd end capacitance at 1 um width drops the window to 41.2 dB near 4.5 MHz.
+     - serious
+     - Ladder units 0.5 um wide.
+     - stopband on the extracted ladder (layout *not built*); stopband_model (*not built*)
+   * - 20
+     - Read and strobe ended on the same edge.
+     - minor
+     - The read lasts one clock past the strobe.
+     - function and stopband benches
+   * - 21
+     - vddd below vdda makes the analog blocks' input inverters leak.
+     - minor
+     - vddd and vdda come from one regulator, within 50 mV.
+     - a recorded run with vddd 60 mV low (*not built*)
+   * - 22
+     - A bootstrapped switch held on through OFF loses its boost.
+     - minor
+     - Bootstrapped switches are off whenever idle.
+     - wakeup bench (first read after each wake)
+   * - 23
+     - Asynchronous en and rst_n, a burst counter compared for equality, and overload of one path moving vin for the other.
+     - minor
+     - Two-flop synchronisers, a burst end compared with at least, overload recovery recorded.
+     - logic_bench (*not built*); a recorded run at 150% of full scale (*not built*)
+   * - 24
+     - The sequencer fault is seen only if the logic bench derives path B's code itself.
+     - minor
+     - The bench computes expected codes from the frame count.
+     - fault sequencer_offset on logic_bench (*not built*)
+   * - 25
+     - 200 kohm ladder units delay the low legs and cost 1.4 to 1.9 dB near 2.1 MHz.
+     - serious
+     - Ladder units of 100 kohm at 0.5 um, banks of 21 pF.
+     - stopband_model (*not built*); stopband on the extracted ladder (layout *not built*)
+   * - 26
+     - The sequencer in d_cosim costs 1.2 to 1.5 s a clock, so the longest run nears 30 minutes.
+     - serious
+     - The sequencer runs live in function and wakeup. The other whole-macro benches replay its recorded output vector.
+     - CPU seconds a clock of each drive, recorded in the datasheet
+   * - 27
+     - The transistor row's tones miss the window's worst points near 139 kHz, 1.07 MHz and 2.1 MHz.
+     - minor
+     - None in the row. The model row covers the whole band.
+     - stopband_model (*not built*)

@@ -1,0 +1,60 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from .samples import strobed
+from .wave import WaveError, read
+
+# path A's windows in order: two zero-input windows (banks 0 and 1), then each tone in
+# sine phase on bank 0 and cosine phase on bank 1, then bank 0 at zero input again
+TONES = (10e3, 100e3, 300e3, 1.5e6)
+WINDOWS = 3 + 2 * len(TONES)
+
+
+def magnitudes(values):
+    """Window responses of path A, zero-input samples of their bank subtracted, sine and cosine by root-sum-square."""
+    values = np.asarray(values, float)
+    if len(values) != WINDOWS:
+        raise WaveError(f"{len(values)} path A windows, {WINDOWS} expected")
+    zero = {0: (values[0] + values[-1]) / 2, 1: values[1]}
+    found = {}
+    for index, tone in enumerate(TONES):
+        sine = values[2 + 2 * index] - zero[0]
+        cosine = values[3 + 2 * index] - zero[1]
+        found[tone] = float(np.hypot(sine, cosine))
+    return found
+
+
+def rejection(found, reference=TONES[0]):
+    """Worst rejection in dB of the stopband tones below the reference tone, and the tone where it falls."""
+    if found[reference] <= 0:
+        raise WaveError("the reference tone gave no response")
+    each = {tone: 20 * np.log10(found[reference] / max(value, 1e-15)) for tone, value in found.items() if tone != reference}
+    worst = min(each, key=each.get)
+    return each[worst], worst, each
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m eisfir.stopband")
+    parser.add_argument("wave")
+    parser.add_argument("--vddd", type=float, default=float(os.environ.get("SIGNOFF_VDDD", "1.2")))
+    options = parser.parse_args(argv)
+    path_a = [sample for sample in strobed(read(options.wave), options.vddd) if sample.path == 0]
+    banks = [sample.bank for sample in path_a]
+    if banks[:WINDOWS] != [index % 2 for index in range(WINDOWS)]:
+        raise WaveError(f"path A's banks came in the order {banks[:WINDOWS]}")
+    worst, tone, each = rejection(magnitudes([sample.value for sample in path_a[:WINDOWS]]))
+    for frequency, value in each.items():
+        print(f"rejection_{frequency / 1e3:g}k_db = {value:.2f}")
+    print(f"rejection_db = {worst:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
