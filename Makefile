@@ -8,9 +8,14 @@ all: build
 
 -include mk/sequencer.mk
 
-build: $(SEQUENCER_OUTPUTS)
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
-test:
+build: build/requirements.stamp $(SEQUENCER_OUTPUTS)
+
+test: build
 	$(PYTHON) -m pytest -q tests
 
 # typical whole-macro run, sequencer live, with its figures

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from .samples import strobed
-from .wave import WaveError, read
+from .wave import WaveError, column, crossings, read
 
 # path A's windows in order: two zero-input windows (banks 0 and 1), then each tone in
 # sine phase on bank 0 and cosine phase on bank 1, then bank 0 at zero input again
@@ -36,12 +36,35 @@ def rejection(found, reference=TONES[0]):
     return each[worst], worst, each
 
 
+def check_alignment(columns, vddd, vcm=0.6, full=0.125, tolerance=5e-3):
+    """The stimulus must open each tone on path A's bank swap: compare the EMF 20 ns into each window
+    with the tone's own start."""
+    time, emf, bank0 = column(columns, "time"), column(columns, "emf"), column(columns, "inta0")
+    rises = crossings(time, bank0, vddd / 2, rising=True)
+    falls = crossings(time, bank0, vddd / 2, rising=False)
+    starts = sorted([*rises, *falls[falls > rises[0]]])[:WINDOWS] if len(rises) else []
+    if len(starts) < WINDOWS:
+        raise WaveError(f"path A swapped banks {len(starts)} times, {WINDOWS} are needed")
+    expected = [0.0, 0.0]
+    for tone in TONES:
+        phase = 2 * np.pi * tone * 20e-9
+        expected += [np.sin(phase), np.cos(phase)]
+    expected.append(0.0)
+    for index, (start, value) in enumerate(zip(starts, expected)):
+        seen = np.interp(start + 20e-9, time, emf) - vcm
+        if abs(seen - full * value) > tolerance:
+            raise WaveError(f"window {index} opens at {start * 1e6:.3f} us with {seen * 1e3:.1f} mV of tone, "
+                            f"{full * value * 1e3:.1f} mV expected")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eisfir.stopband")
     parser.add_argument("wave")
     parser.add_argument("--vddd", type=float, default=float(os.environ.get("SIGNOFF_VDDD", "1.2")))
     options = parser.parse_args(argv)
-    path_a = [sample for sample in strobed(read(options.wave), options.vddd) if sample.path == 0]
+    columns = read(options.wave)
+    check_alignment(columns, options.vddd)
+    path_a = [sample for sample in strobed(columns, options.vddd) if sample.path == 0]
     banks = [sample.bank for sample in path_a]
     if banks[:WINDOWS] != [index % 2 for index in range(WINDOWS)]:
         raise WaveError(f"path A's banks came in the order {banks[:WINDOWS]}")
