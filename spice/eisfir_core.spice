@@ -6,7 +6,7 @@ xpath_a vin vcm out ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0 inta1 inta0 reada1 reada0 rs
 xpath_b vin vcm out cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 intb1 intb0 readb1 readb0 rstb1 rstb0 ib_b pd vdda vssa eisfir_path
 
 * out reset, held off while any read is on
-xorst out vcm orst_on vdda vssa eisfir_bootsw
+xorst vcm out orst_on vdda vssa eisfir_bootsw ; a on the quiet side
 
 * break-before-make between orst and the reads
 * a read closes only after orst and the gated orst are both low, two inverter delays later
