@@ -1,9 +1,14 @@
 * whole macro under test, with the bench's source, common mode and ADC load
+
+* klu is a quarter faster than the default solver on this deck
+.option klu
+
 .include ../spice/eisfir_bank.spice
 .include ../spice/eisfir_path.spice
 .include ../spice/eisfir_core.spice
 
-vdda vdda 0 {vdd}
+* the supply rises before the first clock edge, so the operating point has everything off
+vdda vdda 0 pwl(0 0 50n 0 200n {vdd})
 
 * common mode from the chip's reference, decoupled on the bench
 vref vref 0 0.6

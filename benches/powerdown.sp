@@ -4,7 +4,7 @@ eisfir powerdown: analog supply with en held low
 
 vemf emf 0 0.7
 
-.tran 10n 30u
+.tran 100n 30u
 .meas tran supply_avg avg i(vdda) from=10u to=30u
 .meas tran current_na param='-supply_avg * 1e9'
 .end

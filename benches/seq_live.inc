@@ -1,4 +1,8 @@
 * sequencer rtl in d_cosim behind bridges at vddd
+
+* ngspice cuts trtol to 1 when xspice devices are present, which doubles the time points
+* of the analog blocks. The bridges only sample sources with breakpoints, so trtol stays at 7.
+.option xtrtol=7
 * The adc bridge acts at the first time point past vddd/2, so the outputs reach their
 * mid-point 2.5 to 3.5 ns after the clock's own.
 

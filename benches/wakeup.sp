@@ -12,7 +12,7 @@ vemf emf 0 pwl(0 0.7 120.55u 0.7 120.56u 0.5)
 
 .control
 save out sample sid1 sid0 en
-tran 10n 236u
+tran 100n 236u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out sample sid1 sid0 en

@@ -44,11 +44,16 @@ xf7 f7 pdb vssa vssa sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.5
 
 * miller compensation
 xrz x2 z vssa rppd w=0.5u l=90u b=0 ; 47 kohm puts the zero near the output pole
-xcc z out cap_cmim w=23.1u l=23.1u ; 0.8 pf
+xcc z out cap_cmim w=20u l=20u ; 0.6 pf sets 6 mhz of loop gain bandwidth at slow_cold
 xwire_out out vssa cparasitic c=10f
 
 * parking
 xkx x2 pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum, only holds gates
 xkb ib pdi vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xko out pdi vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; out rests at vssa in power-down
+
+* vg parked on vcm while powered down
+* left floating it drifts across the input pair's range and stalls the simulator for microseconds at a time
+xparkn inn pdi inp vssa sg13_lv_nmos w=0.3u l=0.3u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long, so it leaks little onto vg
+xparkp inn pdb inp vdda sg13_lv_pmos w=0.3u l=0.3u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 .ends eisfir_ota

@@ -1,0 +1,54 @@
+# eisfir
+
+eisfir is a hard macro on IHP SG13G2 that samples a divided supply rail at 100 kS/s for a power-management chip's rail telemetry. Two time-interleaved filtering-by-aliasing paths each integrate the rail through an 8-bit R-2R conductance that steps every 5 MHz clock through a 100-entry window, so converter ripple from 100 kHz to 4.5 MHz lands at least 40 dB down and nothing aliases into the DC to 10 kHz band. The two 20 us windows overlap by half, giving a sample every 10 us. The macro runs at tens of microwatts, powers down to nanoamps and wakes on a fixed schedule.
+
+The ladder's legs steer to the integrator's virtual ground (vg) or to a dump node at the same common mode, so the input resistance stays at 100 kohm at every code and the integrator current is code/256 of the ladder current. Each path integrates on one of two 21 pF cap_cmim banks while the other is read passively into the ADC's 1 pF and reset. The technique follows S. Hameed and S. Pamarti, "Design and Analysis of a Programmable Receiver Front End with Time-Interleaved Baseband Analog-FIR Filtering", Sections II and III, with constant-resistance steering in place of its time-varying resistors.
+
+## Block diagram
+
+```
+                 vcm (0.6 V)                              vddd
+                  |                                        |
+ vin --100k--+----+--------------------+          +------------------+
+  (divider)  |    |                    |          |  eisfir_seq (SV) |<-- clk 5 MHz, rst_n, en, cont
+             | +--+----------+  +------+-------+  |  window table    |--> sample, sample_id[1:0], awake
+             | |eisfir_ladder|  |eisfir_ladder |  |  frame counter   |
+             +-| A    dump---+  | B    dump    |  |  wake schedule   |
+               |      vg     |  |      vg      |  +--------+---------+
+               +------+------+  +------+-------+           | registered control bus (31 bits)
+                      |                |                   v
+                 eisfir_ota A     eisfir_ota B  <--- ib_a, ib_b --- eisfir_bias (beta multiplier, start-up, pd)
+                      |                |
+                 eisfir_bank A    eisfir_bank B   (two 21 pF cap_cmim each, bootstrapped read and reset)
+                      +-------+--------+
+                              +--> out (1 pF ADC load), reset to vcm before every read
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running
+
+Two commands do all the set-up on a fresh machine with the tools below. The first installs the Python packages, builds the sequencer and its recorded vectors from source, and runs the typical whole-macro simulation with the sequencer live, printing its figures. The second passes the tests.
+
+```
+make sim
+make test
+```
+
+`make signoff` runs the whole sign-off, every bench at every corner, as CI does (`.ci/run`).
+
+The project needs `signoff`, the sign-off command of this workplace, which runs the benches through ngspice at the corners of the specification and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`) and Python 3.11.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block: eisfir_bias, eisfir_ladder, eisfir_ota and eisfir_bootsw (leaf cells), eisfir_bank, eisfir_path and eisfir_core (composition) |
+| `rtl/` | the sequencer `eisfir_seq.sv`, its generated window table and the recorder testbench |
+| `benches/` | plain ngspice decks, one a row, and block characterisation decks |
+| `eisfir/` | the window generator, the vector recorder and the measurements (Python) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the datasheet, the design review table and notes on design failures |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
