@@ -14,7 +14,7 @@ vemf emf 0 sin(0.6 0.1 10k)
 .control
 save out sample sid1 sid0 en
 tran 100n 224u
-rusage totcputime totiter traniter tranpoints
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out sample sid1 sid0 en

@@ -13,6 +13,7 @@ vemf emf 0 pwl(0 0.7 {t_step} 0.7 {t_step + 10n} 0.5)
 .control
 save out sample sid1 sid0
 tran 100n 114u
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out sample sid1 sid0

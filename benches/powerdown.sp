@@ -4,7 +4,12 @@ eisfir powerdown: analog supply with en held low
 
 vemf emf 0 0.7
 
-.tran 100n 30u
-.meas tran supply_avg avg i(vdda) from=10u to=30u
-.meas tran current_na param='-supply_avg * 1e9'
+.control
+save vdda#branch
+tran 100n 30u
+rusage all
+meas tran supply_avg avg i(vdda) from=10u to=30u
+let current_na = -supply_avg * 1e9
+print current_na
+.endc
 .end

@@ -22,6 +22,7 @@ bemf emf 0 v = 0.6 + full * (
 .control
 save out sample sid1 sid0 emf inta0
 tran 100n 234u
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out sample sid1 sid0 emf inta0

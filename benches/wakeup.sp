@@ -13,6 +13,7 @@ vemf emf 0 pwl(0 0.7 120.55u 0.7 120.56u 0.5)
 .control
 save out sample sid1 sid0 en
 tran 100n 236u
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out sample sid1 sid0 en
