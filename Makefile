@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/eisfir.toml
 
-.PHONY: all build test sim signoff window clean
+.PHONY: all build test sim signoff plots clean
 
 all: build
 
@@ -27,3 +27,9 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# datasheet plot from the last whole sign-off run
+RUN_SPEC := build/signoff/eisfir/spec
+plots:
+	$(PYTHON) -m eisfir.plots doc/window_response.png \
+	  $(foreach corner,typical slow_cold fast_hot,--stopband $(corner) $(RUN_SPEC)/stopband/$(corner)/post.log)

@@ -70,7 +70,9 @@ set low_value = $&swing_low
 * power-down current from a transient
 alterparam pd_on = 1
 reset
-tran 10n 20u
+* uic: with pd asserted the open-loop amplifier parks its input on vcm while its output rests
+* at ground through the holding inductor, and that dc short stalls the operating point
+tran 10n 20u uic
 meas tran ota_off avg i(vol_meter) from=5u to=20u
 meas tran supply_off avg i(vsupply) from=5u to=20u
 let off = ota_off * 1e9
