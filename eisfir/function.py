@@ -1,11 +1,10 @@
 import argparse
 import os
-import sys
 
 import numpy as np
 
 from .samples import sinusoid_fit, strobed
-from .wave import WaveError, read
+from .wave import WaveError, read, run_command
 
 CLOCK = 200e-9
 CENTRE_TO_STROBE = 55 * CLOCK
@@ -49,8 +48,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

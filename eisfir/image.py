@@ -1,11 +1,10 @@
 import argparse
 import os
-import sys
 
 import numpy as np
 
 from .samples import strobed
-from .wave import WaveError, read
+from .wave import WaveError, read, run_command
 
 
 def gains(high, low, step):
@@ -54,8 +53,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -1,7 +1,8 @@
 import argparse
 import pathlib
 import re
-import sys
+
+from .wave import run_command
 
 CLOCK = 200e-9
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -49,8 +50,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except RunLogError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

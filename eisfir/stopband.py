@@ -1,11 +1,10 @@
 import argparse
 import os
-import sys
 
 import numpy as np
 
 from .samples import strobed
-from .wave import WaveError, column, crossings, read
+from .wave import WaveError, column, crossings, read, run_command
 
 # path A's windows in order: two zero-input windows (banks 0 and 1), then each tone in
 # sine phase on bank 0 and cosine phase on bank 1, then bank 0 at zero input again
@@ -76,8 +75,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

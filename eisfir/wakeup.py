@@ -1,9 +1,8 @@
 import argparse
 import os
-import sys
 
 from .samples import strobed
-from .wave import WaveError, column, crossings, read
+from .wave import WaveError, column, crossings, read, run_command
 
 TOLERANCE = 0.005
 
@@ -57,8 +56,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 
@@ -46,3 +48,12 @@ def crossings(time, value, level, rising):
     edges = edges[above[edges + 1] == rising]
     fraction = (level - value[edges]) / (value[edges + 1] - value[edges])
     return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def run_command(main):
+    """Run a measurement's main, turning a bad input into a message and exit code 1."""
+    try:
+        sys.exit(main())
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
