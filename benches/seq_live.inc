@@ -3,10 +3,6 @@
 * ngspice cuts trtol to 1 when xspice devices are present, which doubles the time points
 * of the analog blocks. The bridges only sample sources with breakpoints, so trtol stays at 7.
 .option xtrtol=7
-
-* At fast_hot the function run stopped on a bank reset with a timestep of 1e-19 s at vcm.
-* Tolerances of 10 pA, 10 uV and 0.1 fC let it through and stay far below the figures measured.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-13
 * The adc bridge acts at the first time point past vddd/2, so the outputs reach their
 * mid-point 2.5 to 3.5 ns after the clock's own.
 
