@@ -74,7 +74,85 @@ With en low the sequencer holds pd and every analog branch is open. When en rise
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures are from the whole sign-off run that CI makes (``signoff run signoff/eisfir.toml``), on the schematic with estimated wire loads and the kit's devices, at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). None is from an extracted layout, and none is from the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - function: SNDR of 10 kHz at 80% of full scale, 20 samples (dB)
+     - 40 min
+     - 67.0
+     - 68.7
+     - not measured (timestep failure)
+   * - gain from source EMF to out at 10 kHz (V/V)
+     -
+     - 1.510
+     - 1.718
+     -
+   * - stopband: worst of 100 kHz, 300 kHz and 1.5 MHz below 10 kHz (dB)
+     - 35 min
+     - 49.0
+     - 48.9
+     - 49.8
+   * - wakeup: en to the first sample within 0.5% (us)
+     - 40 max
+     - 31.75
+     - 31.75
+     - 31.75
+   * - image: worst of 6 mismatch samples (dB)
+     - 35 min
+     - 60.3
+     -
+     -
+   * - active power (uW)
+     - 40 max
+     - 23.5
+     -
+     -
+   * - power-down current at 85 C (nA)
+     - 200 max
+     - 70.0
+     -
+     -
+   * - stability: phase margin, worst over codes and levels (deg)
+     - 60 min
+     - 71.2
+     - 61.5
+     - 69.2
+   * - startup: worst of en, 1 us and 1 ms ramps (us)
+     - 5 max
+     - 0.78
+     - 1.38
+     - 0.58
+
+The function row at fast_hot is not measured: the live run stops at 32.5 us with a timestep failure at a bank reset. It is listed in ``signoff/pending``. The stopband figures per tone are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 100 kHz (dB)
+     - 49.0
+     - 48.9
+     - 49.8
+   * - 300 kHz (dB)
+     - 59.0
+     - 58.8
+     - 64.0
+   * - 1.5 MHz (dB)
+     - 52.4
+     - 53.0
+     - 49.8
+
+The model's stopband over 100 kHz to 4.5 MHz, the agreement between model and transistors, the sequencer's logic bench, reset test and flow are not built yet and have no figures.
 
 Block figures
 -------------
@@ -192,11 +270,59 @@ The bootstrapped switch's gate-discharge cascode sees 1.247 V for a moment at tu
 Simulation cost
 ---------------
 
-CPU_TABLE
+Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds a 5 MHz clock and the time points a clock (``eisfir/runtime.py`` reads them from ngspice's ``rusage``). The figures below are from the same sign-off run, one ngspice thread a run with eight runs side by side on eight cores, so a run alone is somewhat faster. The macro holds about 600 PSP transistors. Live runs have the sequencer in d_cosim with Icarus behind adc and dac bridges; replayed runs drive the same control nodes from PWL sources recorded by Icarus from the same RTL at build time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Drive
+     - Simulated time (us)
+     - typical: CPU (s), s a clock, points a clock
+     - slow_cold
+     - fast_hot
+   * - function
+     - live
+     - 224
+     - 1256, 1.12, 88
+     - 1320, 1.18, 89
+     - stops at 32.5 us
+   * - wakeup
+     - live
+     - 236
+     - 1258, 1.07, 87
+     - 1265, 1.07, 85
+     - 1360, 1.15, 90
+   * - stopband
+     - replayed
+     - 234
+     - 1140, 0.97, 88
+     - 1107, 0.95, 86
+     - 1249, 1.07, 94
+   * - image (each of 6 samples)
+     - replayed
+     - 114
+     - 575, 1.01, 89
+     -
+     -
+   * - power
+     - replayed
+     - 52.4
+     - 217, 0.83, 79
+     -
+     -
+   * - powerdown (85 C)
+     - replayed
+     - 30
+     - 81, 0.54, 28
+     -
+     -
+
+Live and replayed runs cost about the same, 0.95 to 1.18 s a clock and 85 to 94 points a clock while both paths run, because the analog blocks set the time points once ngspice's cut of trtol to 1 for XSPICE devices is undone (``xtrtol = 7`` in the live drive). In a 14 us trial of the live deck, trtol at 1 took 43% more points (4821 against 3378), and the KLU solver and a 100 ns maximum step each shortened the run. The whole of CI, sign-off included, took 41 minutes on eight cores, within the two hours that CI allows. Its longest runs are the live function and wakeup runs, at 21 to 23 minutes of CPU each.
 
 Window response
 ---------------
 
 .. image:: window_response.png
 
-The curve is the committed 8-bit window table as an ideal 5 MHz staircase, which is neither the transistor circuit nor the model. The points are the stopband bench's tones on the schematic, each from one window in sine and cosine phase less that bank's zero-input sample. PLOT_RUN
+The curve is the committed 8-bit window table as an ideal 5 MHz staircase, which is neither the transistor circuit nor the model. The points are the stopband bench's tones on the schematic, each from one window in sine and cosine phase less that bank's zero-input sample. The plot is generated by ``make plots`` (``eisfir/plots.py``) from the post logs of the whole sign-off run that gave the figures above.
