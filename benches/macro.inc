@@ -1,6 +1,6 @@
 * whole macro under test, with the bench's source, common mode and ADC load
 
-* klu is a quarter faster than the default solver on this deck
+* klu ran this deck faster than the default solver in short trials
 .option klu
 
 .include ../spice/eisfir_bank.spice

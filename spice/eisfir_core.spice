@@ -9,7 +9,7 @@ xpath_b vin vcm out cb7 cb6 cb5 cb4 cb3 cb2 cb1 cb0 intb1 intb0 readb1 readb0 rs
 xorst vcm out orst_on vdda vssa eisfir_bootsw ; a on the quiet side
 
 * break-before-make between orst and the reads
-* a read closes only after orst and the gated orst are both low, two inverter delays later
+* a read closes only after orst and the gated orst are both low, a nor and a slow inverter later
 xrany_p1 rany_1 rda1 vdda vdda sg13_lv_pmos w=1.2u l=0.13u as=0.35p ad=0.35p ps=3u pd=3u ; four in series, so four times the unit width
 xrany_p2 rany_2 rda0 rany_1 vdda sg13_lv_pmos w=1.2u l=0.13u as=0.35p ad=0.35p ps=3u pd=3u
 xrany_p3 rany_3 rdb1 rany_2 vdda sg13_lv_pmos w=1.2u l=0.13u as=0.35p ad=0.35p ps=3u pd=3u
