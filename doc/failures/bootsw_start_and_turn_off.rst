@@ -15,3 +15,5 @@ ground, and with a slow pull-down the off state settled at a wrong level with th
 which lowers the boost to about 0.8 vdda and brings the turn-off stress to 1.29 V at typical and
 1.40 V at fast_hot. At slow_cold it is still 1.25 V against 1.18 V, on the cascode and only during
 turn-off with a at vcm + 0.3 V.
+
+The figures here are from schematic simulations made while the block was designed, in its deck under benches/ or in scratch decks, and were not rerun on the final design.
