@@ -7,6 +7,7 @@ CONFIG := signoff/eisfir.toml
 all: build
 
 -include mk/sequencer.mk
+-include mk/recorded.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build

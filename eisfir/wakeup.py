@@ -31,6 +31,20 @@ def settled_after(start, samples, vcm, tolerance=TOLERANCE):
     return samples[first].time - start
 
 
+def first_share(samples, vcm, tolerance=TOLERANCE):
+    """Error of the first sample against its bank's final value, as a share of the bound."""
+    if not samples:
+        raise WaveError("no sample follows the enable")
+    first = samples[0]
+    same_bank = [sample.value for sample in samples if (sample.path, sample.bank) == (first.path, first.bank)]
+    if len(same_bank) < 2:
+        raise WaveError("the first sample's bank is read only once")
+    final = same_bank[-1]
+    if final == vcm:
+        raise WaveError("the first sample's bank settles at vcm, so the bound has no scale")
+    return abs(first.value - final) / (tolerance * abs(final - vcm))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eisfir.wakeup")
     parser.add_argument("wave")
@@ -50,6 +64,7 @@ def main(argv=None):
         inside = [sample for sample in samples if start < sample.time < stop]
         value = settled_after(start, inside, options.vcm) * 1e6
         print(f"wake{index + 1}_us = {value:.2f}")
+        print(f"wake{index + 1}_first_share = {first_share(inside, options.vcm):.3f}")
         worst = max(worst, value)
     print(f"time_us = {worst:.2f}")
     return 0

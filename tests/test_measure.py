@@ -132,6 +132,23 @@ def test_wakeup_is_relative_to_vcm_on_both_sides():
     assert wakeup.settled_after(0.0, wake_samples(outside), 0.6) == pytest.approx(41.5e-6)
 
 
+def test_wakeup_first_share_of_the_bound():
+    # 0.2 mV off a final 160 mV from vcm, against a 0.8 mV bound
+    values = [0.7598, 0.76, 0.76, 0.76, 0.76, 0.76]
+    assert wakeup.first_share(wake_samples(values), 0.6) == pytest.approx(0.25)
+    low = [0.4398, 0.44, 0.44, 0.44, 0.44, 0.44]
+    assert wakeup.first_share(wake_samples(low), 0.6) == pytest.approx(0.25)
+    twice = [0.7616, 0.76, 0.76, 0.76, 0.76, 0.76]
+    assert wakeup.first_share(wake_samples(twice), 0.6) == pytest.approx(2.0)
+
+
+def test_wakeup_first_share_needs_a_later_sample_of_its_bank():
+    with pytest.raises(WaveError):
+        wakeup.first_share(wake_samples([0.76, 0.76, 0.76, 0.76]), 0.6)
+    with pytest.raises(WaveError):
+        wakeup.first_share([], 0.6)
+
+
 def test_wakeup_needs_a_settled_record():
     with pytest.raises(WaveError):
         wakeup.settled_after(0.0, wake_samples([0.76, 0.76, 0.76, 0.76]), 0.6)

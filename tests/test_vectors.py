@@ -51,11 +51,31 @@ def test_short_render(short):
     assert "vseq_pd pd 0 PWL(\n+ 0.000n 0 102.500n 0 103.500n {vddd} 1302.500n {vddd}\n+ 1303.500n 0\n+ )" in text
     assert "vseq_ca7 ca7 0 PWL(\n+ 0.000n 0 1302.500n 0 1303.500n {vddd}\n+ )" in text
     assert "vseq_ca0 ca0 0 PWL(\n+ 0.000n 0\n+ )" in text
-    assert "vseq_clk clk 0 PULSE(0 {vddd} 99.000n 2.000n 2.000n 98.000n 200.000n)" in text
+    assert "clk" not in text
     assert "vseq_rst_n rst_n 0 PWL(\n+ 0.000n 0 300.000n 0 302.000n {vddd}\n+ )" in text
     assert "vseq_en en 0 PWL(\n+ 0.000n 0 500.000n 0 502.000n {vddd}\n+ )" in text
     assert "vseq_cont cont 0 {vddd}" in text
     assert text.count(" PWL(") == len(vectors.NODES) + 2
+
+
+def test_skewed_render(short):
+    schedule, changes = short
+    text = vectors.render(schedule, changes, skew=2.0, late="even")
+    # ca7 is even on the bus, pd odd, and the strobe outputs are never skewed
+    assert "vseq_ca7 ca7 0 PWL(\n+ 0.000n 0 1304.500n 0 1305.500n {vddd}\n+ )" in text
+    assert "vseq_pd pd 0 PWL(\n+ 0.000n 0 102.500n 0 103.500n {vddd} 1302.500n {vddd}\n+ 1303.500n 0\n+ )" in text
+    assert "vseq_sid0 sid0 0 PWL(\n+ 0.000n 0 1302.500n 0 1303.500n {vddd}" in text
+    other = vectors.render(schedule, changes, skew=2.0, late="odd")
+    assert "vseq_ca7 ca7 0 PWL(\n+ 0.000n 0 1302.500n 0 1303.500n {vddd}\n+ )" in other
+    assert "vseq_pd pd 0 PWL(\n+ 0.000n 0 104.500n 0 105.500n {vddd} 1304.500n {vddd}\n+ 1305.500n 0\n+ )" in other
+
+
+def test_late_nodes_split_the_bus():
+    even, odd = vectors.late_nodes("even"), vectors.late_nodes("odd")
+    assert not even & odd
+    assert even | odd == set(vectors.NODES[vectors.NODES.index("ca7"):])
+    assert {"inta1", "orst", "rda1"} <= even and {"inta0", "pd", "rda0"} <= odd
+    assert vectors.late_nodes(None) == set()
 
 
 def test_enable_fall_and_absent_enable():

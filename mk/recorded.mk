@@ -1,0 +1,34 @@
+RECORDED := benches/recorded.toml
+RECORDED_OUT := build/recorded
+COMPARE := $(PYTHON) -m eisfir.compare
+
+.PHONY: recorded recorded-overload recorded-skew recorded-vddd recorded-slow-hot
+
+recorded: recorded-overload recorded-skew recorded-vddd recorded-slow-hot
+
+# image schedule: four samples before the step, one across it, four after
+OVERLOAD_RUNS := $(RECORDED_OUT)/overload/spec/overload
+recorded-overload: build
+	$(SIGNOFF) sim $(RECORDED) overload --corner typical --at over=0.8,1.5 --out $(RECORDED_OUT)/overload
+	$(COMPARE) $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt $(OVERLOAD_RUNS)/typical_over_1.5/wave.txt \
+	  --name overload --count 4 --ratio 1.875
+	$(COMPARE) $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt $(OVERLOAD_RUNS)/typical_over_1.5/wave.txt \
+	  --name recovery --first 5 --count 4
+
+build/vectors/skew_%.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
+	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 115 --skew 2 --late $*
+
+# one run at a time, since both read build/vectors/skew.inc
+recorded-skew: build build/vectors/skew_even.inc build/vectors/skew_odd.inc recorded-overload
+	for late in even odd; do \
+	  cp build/vectors/skew_$$late.inc build/vectors/skew.inc && \
+	  $(SIGNOFF) sim $(RECORDED) skew --corner typical --out $(RECORDED_OUT)/skew_$$late && \
+	  $(COMPARE) $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt \
+	    $(RECORDED_OUT)/skew_$$late/spec/skew/typical/wave.txt --name skew_$$late || exit 1; \
+	done
+
+recorded-vddd: build
+	$(SIGNOFF) sim $(CONFIG) power function --corner typical --at vddd=1.14,1.2 --out $(RECORDED_OUT)/vddd
+
+recorded-slow-hot: build
+	$(SIGNOFF) sim $(CONFIG) function --corner slow_cold --at temp=85 --out $(RECORDED_OUT)/slow_hot
