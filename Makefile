@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/eisfir.toml
 
-.PHONY: all build test sim signoff plots clean
+.PHONY: all build test sim signoff plots crossings clean
 
 all: build
 
@@ -33,3 +33,7 @@ RUN_SPEC := build/signoff/eisfir/spec
 plots:
 	$(PYTHON) -m eisfir.plots doc/window_response.png \
 	  $(foreach corner,typical slow_cold fast_hot,--stopband $(corner) $(RUN_SPEC)/stopband/$(corner)/post.log)
+
+# blocks at the crossed corners, outside ci
+crossings: build
+	$(PYTHON) benches/crossings/crossings.py

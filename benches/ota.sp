@@ -37,6 +37,11 @@ op
 let current = i(vol_meter) * 1e6
 set current_value = $&current
 
+* input offset, systematic and from mismatch
+* the holding inductor puts the open-loop copy in unity feedback at dc, so out_ol sits one offset from vcm
+let offset = (v(out_ol) - v(vcm)) * 1000
+set offset_value = $&offset
+
 ac dec 50 1 1g
 let gain = -v(out_ol) / v(inn_ol)
 let gain_db = db(gain)
@@ -82,6 +87,7 @@ set off_total_value = $&off_total
 
 setplot const
 let current_ua = $current_value
+let offset_mv = $offset_value
 let dc_gain_db = $dc_value
 let gbw_mhz = $gbw_value
 let phase_margin_deg = $margin_value
@@ -93,6 +99,6 @@ if swing_low_mv < swing_mv
 end
 let off_na = $off_value
 let off_total_na = $off_total_value
-print current_ua dc_gain_db gbw_mhz phase_margin_deg swing_mv swing_high_mv swing_low_mv off_na off_total_na
+print current_ua offset_mv dc_gain_db gbw_mhz phase_margin_deg swing_mv swing_high_mv swing_low_mv off_na off_total_na
 .endc
 .end

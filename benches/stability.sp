@@ -72,7 +72,7 @@ vlevel_i h_i vg_i dc {level}
 .control
 set pm_worst = 1000
 set ugf_worst = 1e12
-set dc_worst = 1000
+set loop_worst = 1000
 set failed = 0
 foreach sel 0 1 2
   foreach level -0.27 0 0.27
@@ -111,8 +111,8 @@ foreach sel 0 1 2
       set failed = 1
     end
     * at codes above 0 the inductor also loads the output with the ladder, so this is the loaded gain
-    let dcg = tdb[0]
-    echo case code $code_value level $level out $out_level ugf $&ugf pm $&pm dc $&dcg
+    let loopgain = tdb[0]
+    echo case code $code_value level $level out $out_level ugf $&ugf pm $&pm loop $&loopgain
 
     let worst = $pm_worst
     if pm < worst
@@ -122,9 +122,9 @@ foreach sel 0 1 2
     if ugf < worst
       set ugf_worst = $&ugf
     end
-    let worst = $dc_worst
-    if dcg < worst
-      set dc_worst = $&dcg
+    let worst = $loop_worst
+    if loopgain < worst
+      set loop_worst = $&loopgain
     end
   end
 end
@@ -132,10 +132,10 @@ end
 setplot const
 let phase_margin_deg = $pm_worst
 let ugf_mhz = $ugf_worst / 1e6
-let dc_gain_db = $dc_worst
+let loop_gain_db = $loop_worst
 if $failed = 1
   let phase_margin_deg = -999
 end
-print phase_margin_deg ugf_mhz dc_gain_db
+print phase_margin_deg ugf_mhz loop_gain_db
 .endc
 .end

@@ -5,7 +5,7 @@ eisfir startup: bias with both amplifier loads, from enable and from 1 us and 1 
 .param t_event = 10u
 .param t_ramp = {mode == 2 ? 1m : 1u}
 .param v_start = {mode == 0 ? vdd : 0}
-.param pd_start = {mode == 0 ? vddd : 0}
+.param pd_start = {vddd * (mode == 0 ? 1 : 0)}
 
 vsupply vdda 0 pwl(0 {v_start} {t_event} {v_start} {t_event + t_ramp} {vdd})
 vpd pd 0 pwl(0 {pd_start} {t_event} {pd_start} {t_event + 1n} 0)
