@@ -42,7 +42,7 @@ def summary(text, bench):
 def simulate(out, case, bench):
     label, config, corner, settings = case
     folder = out / label / bench
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
     for setting in settings:
         command += ["--at", setting]
     result = subprocess.run(command, capture_output=True, text=True)
