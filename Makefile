@@ -7,13 +7,14 @@ CONFIG := signoff/eisfir.toml
 all: build
 
 -include mk/sequencer.mk
+-include mk/layout.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-build: build/requirements.stamp $(SEQUENCER_OUTPUTS)
+build: build/requirements.stamp $(SEQUENCER_OUTPUTS) $(LAYOUT_GDS)
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -16,12 +16,6 @@ xsd7p l7 bt7 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr7s in s7 vssa rppd w=0.5u l=196.65u b=0
 xdum7n s7 vdda n6 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u ; always on, half the leg switch resistance
 xdum7p s7 vssa n6 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm7 m7 vssa cparasitic c=3f
-xcl7 l7 vssa cparasitic c=5f
-xcbb7 bb7 vssa cparasitic c=2f
-xcbt7 bt7 vssa cparasitic c=2f
-xcs7 s7 vssa cparasitic c=3f
-xcn6 n6 vssa cparasitic c=3f
 
 * leg 6
 xr6a n6 m6 vssa rppd w=0.5u l=196.65u b=0
@@ -37,12 +31,6 @@ xsd6p l6 bt6 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr6s n6 s6 vssa rppd w=0.5u l=196.65u b=0
 xdum6n s6 vdda n5 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xdum6p s6 vssa n5 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm6 m6 vssa cparasitic c=3f
-xcl6 l6 vssa cparasitic c=5f
-xcbb6 bb6 vssa cparasitic c=2f
-xcbt6 bt6 vssa cparasitic c=2f
-xcs6 s6 vssa cparasitic c=3f
-xcn5 n5 vssa cparasitic c=3f
 
 * leg 5
 xr5a n5 m5 vssa rppd w=0.5u l=196.65u b=0
@@ -58,12 +46,6 @@ xsd5p l5 bt5 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr5s n5 s5 vssa rppd w=0.5u l=196.65u b=0
 xdum5n s5 vdda n4 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xdum5p s5 vssa n4 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm5 m5 vssa cparasitic c=3f
-xcl5 l5 vssa cparasitic c=5f
-xcbb5 bb5 vssa cparasitic c=2f
-xcbt5 bt5 vssa cparasitic c=2f
-xcs5 s5 vssa cparasitic c=3f
-xcn4 n4 vssa cparasitic c=3f
 
 * leg 4
 xr4a n4 m4 vssa rppd w=0.5u l=196.65u b=0
@@ -79,12 +61,6 @@ xsd4p l4 bt4 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr4s n4 s4 vssa rppd w=0.5u l=196.65u b=0
 xdum4n s4 vdda n3 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xdum4p s4 vssa n3 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm4 m4 vssa cparasitic c=3f
-xcl4 l4 vssa cparasitic c=5f
-xcbb4 bb4 vssa cparasitic c=2f
-xcbt4 bt4 vssa cparasitic c=2f
-xcs4 s4 vssa cparasitic c=3f
-xcn3 n3 vssa cparasitic c=3f
 
 * leg 3
 xr3a n3 m3 vssa rppd w=0.5u l=196.65u b=0
@@ -100,12 +76,6 @@ xsd3p l3 bt3 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr3s n3 s3 vssa rppd w=0.5u l=196.65u b=0
 xdum3n s3 vdda n2 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xdum3p s3 vssa n2 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm3 m3 vssa cparasitic c=3f
-xcl3 l3 vssa cparasitic c=5f
-xcbb3 bb3 vssa cparasitic c=2f
-xcbt3 bt3 vssa cparasitic c=2f
-xcs3 s3 vssa cparasitic c=3f
-xcn2 n2 vssa cparasitic c=3f
 
 * leg 2
 xr2a n2 m2 vssa rppd w=0.5u l=196.65u b=0
@@ -121,12 +91,6 @@ xsd2p l2 bt2 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr2s n2 s2 vssa rppd w=0.5u l=196.65u b=0
 xdum2n s2 vdda n1 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xdum2p s2 vssa n1 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm2 m2 vssa cparasitic c=3f
-xcl2 l2 vssa cparasitic c=5f
-xcbb2 bb2 vssa cparasitic c=2f
-xcbt2 bt2 vssa cparasitic c=2f
-xcs2 s2 vssa cparasitic c=3f
-xcn1 n1 vssa cparasitic c=3f
 
 * leg 1
 xr1a n1 m1 vssa rppd w=0.5u l=196.65u b=0
@@ -142,12 +106,6 @@ xsd1p l1 bt1 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=1
 xr1s n1 s1 vssa rppd w=0.5u l=196.65u b=0
 xdum1n s1 vdda n0 vssa sg13_lv_nmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xdum1p s1 vssa n0 vdda sg13_lv_pmos w=12u l=0.3u as=3.48p ad=3.48p ps=24.58u pd=24.58u
-xcm1 m1 vssa cparasitic c=3f
-xcl1 l1 vssa cparasitic c=5f
-xcbb1 bb1 vssa cparasitic c=2f
-xcbt1 bt1 vssa cparasitic c=2f
-xcs1 s1 vssa cparasitic c=3f
-xcn0 n0 vssa cparasitic c=3f
 
 * leg 0
 xr0a n0 m0 vssa rppd w=0.5u l=196.65u b=0
@@ -160,16 +118,14 @@ xsg0n l0 bt0 vg vssa sg13_lv_nmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.
 xsg0p l0 bb0 vg vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xsd0n l0 bb0 dump vssa sg13_lv_nmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xsd0p l0 bt0 dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-xcm0 m0 vssa cparasitic c=3f
-xcl0 l0 vssa cparasitic c=5f
-xcbb0 bb0 vssa cparasitic c=2f
-xcbt0 bt0 vssa cparasitic c=2f
+
+* dummy units at both ends of the array, tied to the substrate
+xrdl vssa vssa vssa rppd w=0.5u l=196.65u b=0
+xrdr vssa vssa vssa rppd w=0.5u l=196.65u b=0
 
 * termination
 xrta n0 mt vssa rppd w=0.5u l=196.65u b=0
 xrtb mt lt vssa rppd w=0.5u l=196.65u b=0
 xtermn lt vdda dump vssa sg13_lv_nmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u ; always on, matches a leg switch
 xtermp lt vssa dump vdda sg13_lv_pmos w=6u l=0.3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-xcmt mt vssa cparasitic c=3f
-xclt lt vssa cparasitic c=5f
 .ends eisfir_ladder
