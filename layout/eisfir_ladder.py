@@ -32,8 +32,8 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+# top and bottom nets of each unit. a leg's input alternates sides, odd legs at the bottom
 def leg_units(leg):
-    """Top and bottom nets of a leg's units, with its input alternating sides."""
     source = "in" if leg == 7 else f"n{leg}"
     if leg % 2:
         return {f"{leg}a": (f"m{leg}", source), f"{leg}b": (f"m{leg}", f"l{leg}"),
@@ -55,7 +55,7 @@ ORDER = (["dummy"] + [f"{leg}a" for leg in range(7, -1, -1)] + ["ta"]
          + [f"{leg}s" for leg in range(7, 0, -1)]
          + ["tb"] + [f"{leg}b" for leg in range(8)] + ["dummy"])
 
-# devices: name, kind, w, l, drain, gate, source
+# devices as kind, w, l, drain, gate, source
 def steering(leg):
     bit, inverted, buffered, node = f"b{leg}", f"bb{leg}", f"bt{leg}", f"l{leg}"
     nmos = [("nmos", "0.3u", "0.13u", inverted, bit, "vssa"),
@@ -104,9 +104,9 @@ class Ladder:
             self.variants[key] = variant
         return self.variants[key]
 
+    # the kit's ntap1 less its nBuLay. its square notches the buried layer that the DRC deck grows
+    # from a wide NWell (NBL.a), so it is dropped and the NWell is drawn over each pmos group
     def well_tap(self):
-        """The kit's ntap1 less its nBuLay, whose square notches the buried layer that the DRC deck
-        grows from a wide NWell (NBL.a). The pmos well around it is drawn here."""
         if "well_tap" not in self.variants:
             source = self.pcell("ntap1", {"w": "1u", "l": "1u"})
             tap = self.layout.create_cell("ntap")
@@ -131,9 +131,8 @@ class Ladder:
         return sorted(boxes, key=lambda box: box.left)
 
 
+# one channel and its transistor row, in a frame whose y grows away from the array
 class Side:
-    """One channel and its transistor row, drawn in a frame whose y grows away from the array."""
-
     def __init__(self, ladder, origin, sign):
         self.ladder, self.origin, self.sign = ladder, origin, sign
         self.pins = []
@@ -153,7 +152,7 @@ class Side:
         for nmos, pmos in groups:
             tap = ladder.pcell("ptap1", {"w": "1u", "l": "1u"})
             self.devices.append((tap, x, None))
-            self.pins.append(("vssa", x + 0.5, "gate", None))
+            self.pins.append(("vssa", x + 0.5, "tap", None))
             x += 1.0 + 1.0
             for device in nmos:
                 x = self.add_device(device, x) + DEVICE_GAP
@@ -163,7 +162,7 @@ class Side:
                 x = self.add_device(device, x) + DEVICE_GAP
             x += 1.0 - DEVICE_GAP
             self.devices.append((ladder.well_tap(), x, None))
-            self.pins.append(("vdda", x + 0.5, "gate", None))
+            self.pins.append(("vdda", x + 0.5, "tap", None))
             x += 1.0
             self.wells.append((well_left, x + 0.4, max(float(p[1][:-1]) for p in pmos)))
             x += GROUP_GAP
@@ -184,9 +183,11 @@ class Side:
         self.pins.append((gate, x + poly.center().x, "gate", poly.width() / 2))
         return x + active.right
 
+    # Metal1 stubs from the units end in the first band and those from gates and taps in the last,
+    # so the two never meet. Metal3 stubs from sources and drains cross every band.
     def assign_tracks(self, extra_nets):
         array_nets = {net for net, _, kind, _ in self.pins if kind == "unit"}
-        gate_nets = {net for net, _, kind, _ in self.pins if kind == "gate"}
+        gate_nets = {net for net, _, kind, _ in self.pins if kind in ("gate", "tap")}
         clash = array_nets & gate_nets
         if clash:
             raise SystemExit(f"nets on units and gates: {sorted(clash)}")
@@ -226,7 +227,7 @@ class Side:
             if kind == "unit":
                 self.box("metal1", x - 0.23, PAD_EDGE - 0.3, x + 0.23, track + half)
                 self.via("via1", x, track)
-            elif kind == "gate" and info is None:
+            elif kind == "tap":
                 self.box("metal1", x - 0.15, track - half, x + 0.15, self.row + 0.1)
                 self.via("via1", x, track)
             elif kind == "gate":
@@ -298,8 +299,9 @@ def main():
         x = min(px for pnet, px, _, _ in side.pins if pnet == net)
         y = side.y(side.track[net])
         ladder.box("metal2_pin", x - 0.3, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
-        ladder.cell.shapes(ladder.layer["metal2_text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(snap(x), snap(y)))))
-        ladder.cell.shapes(ladder.layer["metal2_pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+        label = pya.DText(net, pya.DTrans(pya.DVector(snap(x), snap(y))))
+        for layer in ("metal2_text", "metal2_pin"):
+            ladder.cell.shapes(ladder.layer[layer]).insert(label)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     ladder.layout.write(OUTPUT)
