@@ -71,22 +71,33 @@ if length(ileak) < 1
 end
 let off_leak_na = ileak*1e9
 
-* largest terminal voltage of any device over the run
+* largest terminal voltage of any device over the run, and the least top plate less vdda
+* after the operating point has settled
 let stress_max_v = 0
+let top_margin_v = 1
 foreach inst 1 2 3 4
   set in = a$inst
   set out = b$inst
-  set gate = xs{$inst}.gate
-  set top = xs{$inst}.top
   set bot = xs{$inst}.bot
-  set pg = xs{$inst}.pg
+  set done = xs{$inst}.done
+  set gate = xs{$inst}.gate
+  set ground = xs{$inst}.ground
+  set hold = xs{$inst}.hold
+  set holdpulse = xs{$inst}.holdpulse
+  set holdsink = xs{$inst}.holdsink
+  set late = xs{$inst}.late
   set onb = xs{$inst}.onb
   set onp = xs{$inst}.onp
-  set drain = ( $onb $onb $onp $onp $in $top $bot $in $gate $pg $pg $pg $gate )
-  set control = ( on on $onb $onb $gate $gate $onb $gate $pg $gate $gate $onp vdda )
-  set source = ( vssa vdda vssa vdda $out vdda vssa $bot $top $top $bot $bot $onp )
+  set pg = xs{$inst}.pg
+  set sink = xs{$inst}.sink
+  set sinkfoot = xs{$inst}.sinkfoot
+  set startmid = xs{$inst}.startmid
+  set top = xs{$inst}.top
+  set drain = ( $onb $onb $onp $onp $late $late $in $top $bot $ground $in $gate $pg $pg $startmid $pg $hold $hold $hold $holdsink $holdsink $holdpulse $gate $sink $sink $sinkfoot $done $done )
+  set control = ( on on $onb $onb $onp $onp $gate $gate $onb $done $gate $pg $hold $hold $onp vdda $pg $pg vdda $onb $onb $sink vdda $late $onb $onb $sink $sink )
+  set source = ( vssa vdda vssa vdda vssa vdda $out vdda $ground vssa $bot $top $top $bot $bot $startmid $top $bot $holdsink $holdpulse vdda vssa $sink $sinkfoot vdda vssa vssa vdda )
   let device = 1
-  while device <= 13
+  while device <= 28
     set d = $drain[$&device]
     set g = $control[$&device]
     set s = $source[$&device]
@@ -98,12 +109,19 @@ foreach inst 1 2 3 4
     let stress_max_v = (stress_max_v + worst + abs(worst - stress_max_v))/2
     let device = device + 1
   end
+  let margin = v($top) - v(vdda)
+  meas tran lowest min margin from=100n to=4u
+  if length(lowest) < 1
+    echo "measure failed"
+    quit 1
+  end
+  let top_margin_v = (top_margin_v + lowest - abs(lowest - top_margin_v))/2
 end
-if stress_max_v <= 0
+if stress_max_v <= 0 or top_margin_v > 0.5
   echo "measure failed"
   quit 1
 end
 
-print ron_low_ohm ron_mid_ohm ron_high_ohm ron_max_ohm stress_max_v turn_on_ns off_leak_na
+print ron_low_ohm ron_mid_ohm ron_high_ohm ron_max_ohm stress_max_v top_margin_v turn_on_ns off_leak_na
 .endc
 .end
