@@ -11,7 +11,8 @@ xinvp onb on vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u 
 xbufn onp onb vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xbufp onp onb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xlaten late onp vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xlatep late onp vdda vdda sg13_lv_pmos w=0.15u l=1u as=0.044p ad=0.044p ps=0.88u pd=0.88u ; slow rise holds the gate until the lift is open
+xlatep late onp vdda vdda sg13_lv_pmos w=0.15u l=0.5u as=0.044p ad=0.044p ps=0.88u pd=0.88u ; slow rise holds the gate until the lift is open
+xlatecap late vssa cap_cmim w=2u l=2u ; also keeps the edges of onp and sink off late
 
 * switch
 xmain a gate b vssa sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
@@ -33,19 +34,20 @@ xstartcas pg vdda startmid vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2
 * lift latch
 * hold follows top while the lift is on, and falls first at turn-off to open the lift
 * before the gate moves
+xkick hold onp cap_cmim w=2u l=2u ; onp kicks hold down by most of vdda, never below top less vdd
 xholdon hold pg top top sg13_lv_pmos w=0.3u l=0.3u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xholdlow hold pg bot vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xholdoff hold vdda holdsink vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xholdsink holdsink onb holdpulse vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xholdsink holdsink onb holdpulse vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xholdup holdsink onb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xholdpulse holdpulse sink vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xholdpulse holdpulse sink vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * gate discharge
 * the sink stays near vdda less a threshold while the gate is high, so neither cascode
 * sees the boosted gate against ground
 xcascode gate vdda sink vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsinkoff sink late sinkfoot vssa sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, so the sink stays up
-xsinkup sink onb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; precharges the gate to vdda less a threshold at turn-on, so top does not feed it alone
+xsinkup sink onb vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; precharges the gate to vdda less a threshold at turn-on, so top does not feed it alone
 xsinkfoot sinkfoot onb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; opens at once at turn-on, before late falls
 
 * gate down
