@@ -71,7 +71,8 @@ if length(ileak) < 1
 end
 let off_leak_na = ileak*1e9
 
-* largest terminal voltage of any device over the run, and the least top plate less vdda
+* largest terminal voltage of any device over the run, the three capacitors last,
+* and the least top plate less vdda
 * after the operating point has settled
 let stress_max_v = 0
 let top_margin_v = 1
@@ -93,11 +94,11 @@ foreach inst 1 2 3 4
   set sinkfoot = xs{$inst}.sinkfoot
   set startmid = xs{$inst}.startmid
   set top = xs{$inst}.top
-  set drain = ( $onb $onb $onp $onp $late $late $in $top $bot $ground $in $gate $pg $pg $startmid $pg $hold $hold $hold $holdsink $holdsink $holdpulse $gate $sink $sink $sinkfoot $done $done )
-  set control = ( on on $onb $onb $onp $onp $gate $gate $onb $done $gate $pg $hold $hold $onp vdda $pg $pg vdda $onb $onb $sink vdda $late $onb $onb $sink $sink )
-  set source = ( vssa vdda vssa vdda vssa vdda $out vdda $ground vssa $bot $top $top $bot $bot $startmid $top $bot $holdsink $holdpulse vdda vssa $sink $sinkfoot vdda vssa vssa vdda )
+  set drain = ( $onb $onb $onp $onp $late $late $in $top $bot $ground $in $gate $pg $pg $startmid $pg $hold $hold $hold $holdsink $holdsink $holdpulse $gate $sink $sink $sinkfoot $done $done $top $hold $late )
+  set control = ( on on $onb $onb $onp $onp $gate $gate $onb $done $gate $pg $hold $hold $onp vdda $pg $pg vdda $onb $onb $sink vdda $late $onb $onb $sink $sink $top $hold $late )
+  set source = ( vssa vdda vssa vdda vssa vdda $out vdda $ground vssa $bot $top $top $bot $bot $startmid $top $bot $holdsink $holdpulse vdda vssa $sink $sinkfoot vdda vssa vssa vdda $bot $onp vssa )
   let device = 1
-  while device <= 28
+  while device <= 31
     set d = $drain[$&device]
     set g = $control[$&device]
     set s = $source[$&device]
