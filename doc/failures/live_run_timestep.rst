@@ -34,4 +34,6 @@ Attempts
      - ran 36 minutes of wall time without the timestep failure, then stopped to free a core for the next version, so no figures
    * - as above, with the kick capacitor on hold and the delay capacitor on late
      - tolerances unchanged
-     - FUNCTION_RESULT
+     - no timestep failure, but the run had not finished when the bench's 50-minute limit ended it. At the typical run's rate the failing edge at 32.5 us comes after about 7 minutes.
+
+The same version at typical (schematic, sequencer live) gave sndr_db 66.99, gain 1.509 and 2938 s of CPU (2.62 s and 88.8 time points a clock) on a machine shared with other runs. The switch now has 28 transistors instead of 14, and the macro holds nine of them, so the function run at fast_hot needs either a quieter machine or fewer devices in the switch to finish within its 50 minutes. The function row stays open at fast_hot until a run completes.
