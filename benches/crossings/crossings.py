@@ -7,7 +7,7 @@ import sys
 
 CONFIG = "signoff/eisfir.toml"
 RC_CONFIG = "benches/crossings/crossings.toml"
-BENCHES = ["ota", "stability", "startup", "ladder"]
+BENCHES = ["ota", "stability", "startup", "ladder", "bootsw", "bank"]
 
 # vddd follows vdd at every supply crossing, as it does at the corners
 CASES = [
@@ -27,6 +27,8 @@ FIGURES = {
     "stability": ["phase_margin_deg", "ugf_mhz", "loop_gain_db"],
     "startup": ["time_us", "from_en_us", "ramp_1us_us", "ramp_1ms_us", "bias_ua"],
     "ladder": ["inl_lsb", "dnl_lsb", "rin_kohm", "leak_lsb", "gain_error_pct"],
+    "bootsw": ["ron_max_ohm", "stress_max_v", "top_margin_v", "turn_on_ns", "off_leak_na"],
+    "bank": ["read_ratio", "droop_pct", "offset_mv"],
 }
 
 
