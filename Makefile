@@ -8,6 +8,7 @@ all: build
 
 -include mk/sequencer.mk
 -include mk/recorded.mk
+-include mk/probes.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build

@@ -1,0 +1,27 @@
+PROBES := benches/probes/probes.toml
+PROBES_OUT := build/probes
+PROBE := $(PYTHON) -m eisfir.probes
+
+.PHONY: probes probes-vg probes-ladder probes-path
+
+probes: probes-vg probes-ladder probes-path
+
+# slow_cold, where the integrator loop is slowest
+VG_RUNS := $(PROBES_OUT)/vg/spec/vg
+probes-vg: build
+	$(SIGNOFF) sim $(PROBES) vg -j 3 --corner slow_cold --at level=0.8,0,-0.8 --out $(PROBES_OUT)/vg
+	$(PROBE) --vddd 1.08 vg --table $(PROBES_OUT)/vg \
+	  --run 0.8 $(VG_RUNS)/slow_cold_level_0.8/wave.txt \
+	  --run 0 $(VG_RUNS)/slow_cold_level_0.0/wave.txt \
+	  --run -0.8 $(VG_RUNS)/slow_cold_level_-0.8/wave.txt
+
+# ladders alone behind the divider and behind a stiff source, and each bit's ac current
+probes-ladder: build
+	$(SIGNOFF) sim $(PROBES) ladder_tone -j 3 --corner typical,fast_hot --at source=100k,1 --out $(PROBES_OUT)/ladder_tone
+	$(SIGNOFF) sim $(PROBES) ladder_ac -j 3 --corner typical,fast_hot --out $(PROBES_OUT)/ladder_ac
+	for corner in typical fast_hot; do \
+	  $(PROBE) ac $(PROBES_OUT)/ladder_ac/spec/ladder_ac/$$corner || exit 1; \
+	done
+
+probes-path: build
+	$(SIGNOFF) sim $(PROBES) path_tone -j 3 --corner typical,fast_hot --out $(PROBES_OUT)/path_tone
