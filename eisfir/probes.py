@@ -13,7 +13,6 @@ WINDOW_CLOCKS = 100
 BITS = 8
 SETTLE = 1e-3
 TONES = (10e3, 100e3, 300e3, 1.5e6)
-WINDOWS = 2 + 2 * len(TONES)
 
 # vg's settled value is taken over the last 15 ns of a clock, clear of the next edge
 TAIL = (15e-9, 3e-9)
@@ -205,11 +204,11 @@ def step_table(steps):
     return "\n".join(rows) + "\n"
 
 
-def ideal_windows(table=None):
+def ideal_windows(table=None, tones=TONES):
     """Window responses of the table as an ideal staircase to unit sine and cosine tones that open with the window."""
     values = np.asarray(read_table() if table is None else table, float)
     found = {}
-    for tone in TONES:
+    for tone in tones:
         omega = 2 * np.pi * tone
         edges = np.arange(len(values) + 1) * CLOCK
         sine = np.sum(values * (np.cos(omega * edges[:-1]) - np.cos(omega * edges[1:])) / omega)
@@ -218,34 +217,43 @@ def ideal_windows(table=None):
     return found
 
 
-def tone_responses(values):
-    """Complex response to each tone from the ten windows, zero-input windows of the same phase subtracted."""
+def windows(tones):
+    return 2 + 2 * len(tones)
+
+
+def tone_responses(values, tones=TONES, banks=True):
+    """Complex response to each tone from two zero-input windows and a sine and a cosine window a tone.
+    With banks each window has the zero-input window of its own bank subtracted, otherwise the second
+    zero-input window, because the first has no code change at its start."""
     values = np.asarray(values, float)
-    if len(values) != WINDOWS:
-        raise WaveError(f"{len(values)} windows, {WINDOWS} expected")
-    return {tone: complex(values[3 + 2 * index] - values[1], values[2 + 2 * index] - values[0])
-            for index, tone in enumerate(TONES)}
+    if len(values) != windows(tones):
+        raise WaveError(f"{len(values)} windows, {windows(tones)} expected")
+    zero = (values[0], values[1]) if banks else (values[1], values[1])
+    return {tone: complex(values[3 + 2 * index] - zero[1], values[2 + 2 * index] - zero[0])
+            for index, tone in enumerate(tones)}
 
 
 def rejections(responses):
-    reference = abs(responses[TONES[0]])
+    first = next(iter(responses))
+    reference = abs(responses[first])
     if reference <= 0:
         raise WaveError("the reference tone gave no response")
-    return {tone: 20 * np.log10(reference / max(abs(value), 1e-30)) for tone, value in responses.items() if tone != TONES[0]}
+    return {tone: 20 * np.log10(reference / max(abs(value), 1e-30)) for tone, value in responses.items() if tone != first}
 
 
 def error_levels(responses, ideal):
     """Level in dB below the reference tone of each tone's departure from the ideal staircase, both scaled at the reference."""
-    scale = responses[TONES[0]] / ideal[TONES[0]]
-    return {tone: 20 * np.log10(abs(scale * ideal[TONES[0]]) / max(abs(responses[tone] - scale * ideal[tone]), 1e-30))
-            for tone in TONES[1:]}
+    tones = list(responses)
+    scale = responses[tones[0]] / ideal[tones[0]]
+    return {tone: 20 * np.log10(abs(scale * ideal[tones[0]]) / max(abs(responses[tone] - scale * ideal[tone]), 1e-30))
+            for tone in tones[1:]}
 
 
-def window_starts(columns, vddd):
+def window_starts(columns, vddd, count):
     found = swaps(columns, vddd)
-    if len(found) < WINDOWS + 1:
-        raise WaveError(f"path A swapped banks {len(found)} times, {WINDOWS + 1} are needed")
-    return found[:WINDOWS + 1]
+    if len(found) < count + 1:
+        raise WaveError(f"path A swapped banks {len(found)} times, {count + 1} are needed")
+    return found[:count + 1]
 
 
 def window_sums(time, value, starts):
@@ -271,43 +279,52 @@ def print_tones(name, responses, ideal):
     return lines
 
 
-def tone_report(columns, vddd, charge=None):
+def tone_report(columns, vddd, charge=None, tones=TONES):
     """Rejections of the ladder probe (window charge into a held vg) or of the macro probe
     (out samples, and the charge of an ideal ladder fed by the saved vin, less what vg's offset takes)."""
     time = column(columns, "time")
-    starts = window_starts(columns, vddd)
-    ideal = ideal_windows()
+    count = windows(tones)
+    starts = window_starts(columns, vddd, count)
+    ideal = ideal_windows(tones=tones)
     lines = print_tones("ideal", ideal, ideal)
     if charge is not None:
-        return lines + print_tones("ladder", tone_responses(np.diff(np.interp(starts, time, column(columns, charge)))), ideal)
+        sums = np.diff(np.interp(starts, time, column(columns, charge)))
+        return lines + print_tones("ladder", tone_responses(sums, tones, banks=False), ideal)
 
     vcm, vin, vg = column(columns, "vcm"), column(columns, "vin"), column(columns, "xcore.xpath_a.vg")
     codes = code(columns, "ca", vddd)
     fed = clock_sums(time, vin - vcm, codes, starts, lambda value: value / 2 ** BITS)
     taken = clock_sums(time, vg - vcm, codes, starts, output_conductance)
-    lines += print_tones("vin", tone_responses(fed), ideal)
-    lines += print_tones("vin_vg", tone_responses(np.subtract(fed, taken)), ideal)
+    lines += print_tones("vin", tone_responses(fed, tones), ideal)
+    lines += print_tones("vin_vg", tone_responses(np.subtract(fed, taken), tones), ideal)
 
     path_a = [sample.value for sample in strobed(columns, vddd) if sample.path == 0]
-    if len(path_a) < WINDOWS:
-        raise WaveError(f"{len(path_a)} path A samples, {WINDOWS} expected")
-    return lines + print_tones("out", tone_responses(path_a[:WINDOWS]), ideal)
+    if len(path_a) < count:
+        raise WaveError(f"{len(path_a)} path A samples, {count} expected")
+    return lines + print_tones("out", tone_responses(path_a[:count], tones), ideal)
+
+
+def ac_record(path):
+    """Frequency and complex current of an ngspice wrdata record of one complex vector."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 3 or len(table) < 2 or not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveError(f"{path} is not a record of frequency and one complex current")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def ac_report(folder):
     """Window rejections from each bit's current into vg at each tone, the ladder's RC lag alone."""
     folder = pathlib.Path(folder)
-    base = read(folder / "ac_none.txt")
-    frequency = column(base, "frequency")
-
-    def admittance(columns):
-        names = [name for name in columns if name != "frequency"]
-        if len(names) != 2:
-            raise WaveError("an ac record needs the real and imaginary parts of one current")
-        return columns[names[0]] + 1j * columns[names[1]]
-
-    none = admittance(base)
-    bits = [admittance(read(folder / f"ac_bit{bit}.txt")) - none for bit in range(BITS)]
+    frequency, none = ac_record(folder / "ac_none")
+    bits = []
+    for bit in range(BITS):
+        other, current = ac_record(folder / f"ac_bit_{bit}")
+        if len(other) != len(frequency) or np.any(other != frequency):
+            raise WaveError(f"bit {bit} was run at other frequencies")
+        bits.append(current - none)
     table = read_table()
     lines = []
     responses = {}
@@ -337,6 +354,8 @@ def main(argv=None):
     tone = commands.add_parser("tone", help="window rejections of a tone probe")
     tone.add_argument("wave")
     tone.add_argument("--charge", help="column of the charge into the held vg (ladder probe)")
+    tone.add_argument("--tones", type=lambda text: tuple(float(value) for value in text.split(",")), default=TONES,
+                      help="tones in the order of their windows, the reference first (Hz, commas between)")
     ac = commands.add_parser("ac", help="window rejections from the ladder's ac records")
     ac.add_argument("folder")
     options = parser.parse_args(argv)
@@ -350,7 +369,7 @@ def main(argv=None):
                 (options.table / f"vg_{float(level):+.2f}.txt").write_text(step_table(runs[float(level)]))
         lines = vg_report(runs)
     elif options.command == "tone":
-        lines = tone_report(read(options.wave), options.vddd, options.charge)
+        lines = tone_report(read(options.wave), options.vddd, options.charge, options.tones)
     else:
         lines = ac_report(options.folder)
     print("\n".join(lines))

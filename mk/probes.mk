@@ -15,13 +15,10 @@ probes-vg: build
 	  --run 0 $(VG_RUNS)/slow_cold_level_0.0/wave.txt \
 	  --run -0.8 $(VG_RUNS)/slow_cold_level_-0.8/wave.txt
 
-# ladders alone behind the divider and behind a stiff source, and each bit's ac current
+# ladders alone behind the divider and behind a stiff source, then each bit's ac current
 probes-ladder: build
 	$(SIGNOFF) sim $(PROBES) ladder_tone -j 3 --corner typical,fast_hot --at source=100k,1 --out $(PROBES_OUT)/ladder_tone
-	$(SIGNOFF) sim $(PROBES) ladder_ac -j 3 --corner typical,fast_hot --out $(PROBES_OUT)/ladder_ac
-	for corner in typical fast_hot; do \
-	  $(PROBE) ac $(PROBES_OUT)/ladder_ac/spec/ladder_ac/$$corner || exit 1; \
-	done
+	$(SIGNOFF) sim $(PROBES) ladder_ac -j 2 --corner typical,fast_hot --out $(PROBES_OUT)/ladder_ac
 
 probes-path: build
-	$(SIGNOFF) sim $(PROBES) path_tone -j 3 --corner typical,fast_hot --out $(PROBES_OUT)/path_tone
+	$(SIGNOFF) sim $(PROBES) path_tone -j 2 --corner typical,fast_hot --out $(PROBES_OUT)/path_tone

@@ -97,7 +97,7 @@ def tone_wave(scale=1.0):
     """Current of the ideal staircase into a held vg, with the probe's windows of tones."""
     table = np.array(probes.read_table())
     start = 1e-6
-    time = np.arange(0, start + probes.WINDOWS * 20e-6 + 0.5e-6, 0.5e-9)
+    time = np.arange(0, start + probes.windows(probes.TONES) * 20e-6 + 0.5e-6, 0.5e-9)
     since = time - start
     window = np.floor(since / 20e-6).astype(int)
     clock = np.clip(np.floor((since % 20e-6) / probes.CLOCK).astype(int), 0, 99)
@@ -126,7 +126,7 @@ def test_missing_and_garbled_inputs_fail():
     with pytest.raises(WaveError):
         probes.clock_steps(columns, VDDD)
     with pytest.raises(WaveError):
-        probes.tone_responses([0.0] * (probes.WINDOWS - 1))
+        probes.tone_responses([0.0] * (probes.windows(probes.TONES) - 1))
     with pytest.raises(WaveError):
         probes.vg_report({0.8: probes.clock_steps(vg_wave(1e-3), VDDD)})
     with pytest.raises(WaveError):
@@ -135,3 +135,40 @@ def test_missing_and_garbled_inputs_fail():
     short["v(inta0)"] = np.zeros_like(short["time"])
     with pytest.raises(WaveError):
         probes.tone_report(short, VDDD, "charge")
+
+
+def ac_folder(path, lag=0.0):
+    """Records of each bit's current into vg for a ladder whose bit b lags bit 7 by (7 - b) * lag seconds."""
+    frequency = np.logspace(3, 7, 201)
+    header = "frequency i(vvg) i(vvg)"
+
+    def write(name, current):
+        rows = [f"{value:.10e} {number.real:.10e} {number.imag:.10e}" for value, number in zip(frequency, current)]
+        (path / name).write_text("\n".join([header] + rows) + "\n")
+
+    write("ac_none", np.zeros_like(frequency, complex))
+    for bit in range(probes.BITS):
+        write(f"ac_bit_{bit}", 2 ** bit / 256 / 100e3 * np.exp(-2j * np.pi * frequency * (7 - bit) * lag))
+    return path
+
+
+def test_flat_ladder_gives_the_staircase(tmp_path):
+    found = dict(line.split(" = ") for line in probes.ac_report(ac_folder(tmp_path)))
+    assert float(found["ac_rejection_1500k_db"]) == pytest.approx(58.04, abs=0.01)
+    assert float(found["bit0_phase_deg_1500k"]) == pytest.approx(0, abs=1e-6)
+
+
+def test_lagging_low_legs_lose_rejection(tmp_path):
+    found = dict(line.split(" = ") for line in probes.ac_report(ac_folder(tmp_path, lag=9e-9)))
+    assert float(found["bit0_phase_deg_1500k"]) == pytest.approx(-360 * 1.5e6 * 63e-9, abs=0.5)
+    assert float(found["ac_rejection_1500k_db"]) < 54
+
+
+def test_garbled_ac_record_fails(tmp_path):
+    ac_folder(tmp_path)
+    (tmp_path / "ac_bit_3").write_text("frequency i(vvg) i(vvg)\n1e3 0.1\n2e3 0.2\n")
+    with pytest.raises(WaveError):
+        probes.ac_report(tmp_path)
+    (tmp_path / "ac_bit_3").unlink()
+    with pytest.raises(WaveError):
+        probes.ac_report(tmp_path)

@@ -29,11 +29,11 @@ bb0 b0 0 v = {vddd} * v(s0)
 set wr_singlescale
 set wr_vecnames
 ac dec 50 1k 10meg
-wrdata ac_none.txt i(vvg)
+wrdata ac_none i(vvg)
 foreach bit 0 1 2 3 4 5 6 7
   alter vs$bit dc = 1
   ac dec 50 1k 10meg
-  wrdata ac_bit$bit.txt i(vvg)
+  wrdata ac_bit_$bit i(vvg)
   alter vs$bit dc = 0
 end
 .endc
