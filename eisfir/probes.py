@@ -218,17 +218,17 @@ def ideal_windows(table=None, tones=TONES):
 
 
 def windows(tones):
-    return 2 + 2 * len(tones)
+    return 3 + 2 * len(tones)
 
 
 def tone_responses(values, tones=TONES, banks=True):
-    """Complex response to each tone from two zero-input windows and a sine and a cosine window a tone.
-    With banks each window has the zero-input window of its own bank subtracted, otherwise the second
-    zero-input window, because the first has no code change at its start."""
+    """Complex response to each tone from two zero-input windows, a sine and a cosine window a tone and a
+    last zero-input window. The first window has no code change at its start, so bank 0's reference is
+    the last window, and without banks the second window is the reference of both phases."""
     values = np.asarray(values, float)
     if len(values) != windows(tones):
         raise WaveError(f"{len(values)} windows, {windows(tones)} expected")
-    zero = (values[0], values[1]) if banks else (values[1], values[1])
+    zero = (values[-1], values[1]) if banks else (values[1], values[1])
     return {tone: complex(values[3 + 2 * index] - zero[1], values[2 + 2 * index] - zero[0])
             for index, tone in enumerate(tones)}
 
@@ -276,6 +276,12 @@ def clock_sums(time, value, codes, starts, weight):
 def print_tones(name, responses, ideal):
     lines = [f"{name}_rejection_{tone / 1e3:g}k_db = {value:.2f}" for tone, value in rejections(responses).items()]
     lines += [f"{name}_error_{tone / 1e3:g}k_db = {value:.2f}" for tone, value in error_levels(responses, ideal).items()]
+
+    # response against the reference tone's, in thousandths, so that runs can be compared as vectors
+    tones = list(responses)
+    for tone in tones[1:]:
+        relative = 1e3 * responses[tone] / responses[tones[0]]
+        lines += [f"{name}_{tone / 1e3:g}k_real_milli = {relative.real:.5f}", f"{name}_{tone / 1e3:g}k_imag_milli = {relative.imag:.5f}"]
     return lines
 
 
@@ -288,7 +294,8 @@ def tone_report(columns, vddd, charge=None, tones=TONES):
     ideal = ideal_windows(tones=tones)
     lines = print_tones("ideal", ideal, ideal)
     if charge is not None:
-        sums = np.diff(np.interp(starts, time, column(columns, charge)))
+        # take each window from the middle of its code-0 clock, because the swap shares its edge with a code change
+        sums = np.diff(np.interp(starts + CLOCK / 2, time, column(columns, charge)))
         return lines + print_tones("ladder", tone_responses(sums, tones, banks=False), ideal)
 
     vcm, vin, vg = column(columns, "vcm"), column(columns, "vin"), column(columns, "xcore.xpath_a.vg")

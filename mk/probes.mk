@@ -19,6 +19,7 @@ probes-vg: build
 probes-ladder: build
 	$(SIGNOFF) sim $(PROBES) ladder_tone -j 3 --corner typical,fast_hot --at source=100k,1 --out $(PROBES_OUT)/ladder_tone
 	$(SIGNOFF) sim $(PROBES) ladder_ac -j 2 --corner typical,fast_hot --out $(PROBES_OUT)/ladder_ac
+	$(SIGNOFF) sim $(PROBES) ladder_caps --corner typical,fast_hot --out $(PROBES_OUT)/ladder_caps
 
 probes-path: build
 	$(SIGNOFF) sim $(PROBES) path_tone -j 2 --corner typical,fast_hot --out $(PROBES_OUT)/path_tone

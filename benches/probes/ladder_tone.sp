@@ -17,9 +17,11 @@ xwire_vin vin 0 cparasitic c=60f
 vvga vga 0 {vcm}
 
 * the simulator integrates that current itself, because the switches' charge spikes are
-* too sharp to integrate afterwards from the saved points
+* too sharp to integrate afterwards from the saved points. the node starts at 0 V and stays
+* under a volt, so that rshunt takes no charge from it.
 fcharge 0 charge vvga 1
-ccharge charge 0 1p
+ccharge charge 0 100p
+.ic v(charge) = 0
 vdumpa dumpa 0 {vcm}
 vvgb vgb 0 {vcm}
 vdumpb dumpb 0 {vcm}
@@ -39,7 +41,7 @@ bemf emf 0 v = {vcm} + full * (
 
 .control
 save vin emf charge inta0
-tran 20n 211.8u
+tran 20n 231.8u
 rusage all
 set wr_singlescale
 set wr_vecnames

@@ -1,0 +1,141 @@
+Virtual ground and the stopband at 1.5 MHz
+==========================================
+
+Each path's ladder steers its leg currents either to the integrator's virtual ground (vg) or to the dump node, and both sit at vcm. The charge a bank holds is then the input weighted by the window table, provided that vg stays at vcm and that every leg's current reaches vg at the same time. The 8-bit table as an ideal 5 MHz staircase rejects 100 kHz, 300 kHz and 1.5 MHz by 48.0, 61.1 and 58.0 dB. The schematic macro gives 52.4 dB at 1.5 MHz at typical and 49.8 dB at fast_hot in the stopband bench, so 6 to 8 dB are lost there. This note gives the probe runs that locate the loss and size the movement of vg, and what the model has to carry for both.
+
+Every figure here is from the schematic with estimated wire loads, run with the project's simulator options. None is from an extracted layout or from the model. The runs are repeated by ``make probes``, which uses the configuration ``benches/probes/probes.toml``. That configuration includes the sign-off configuration and adds the probe benches, and CI does not run it.
+
+Probe runs
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit and drive
+     - Corners
+     - Record
+   * - vg
+     - whole macro, replayed drive, DC input at +80%, 0 and -80% of full scale (``--at level=``), path A's vg, oa and vin saved
+     - slow_cold
+     - 31.8 us, one window of path A and its closing swap
+   * - ladder_tone
+     - both ladders alone, codes replayed, vg and dump of each held at vcm by bench sources, the stopband bench's tones scaled to the same 41.7 mV at vin, behind the 100 kohm divider (``source=100k``) or a stiff source (``source=1``); the window charge is the current into path A's vg source, integrated by the simulator
+     - typical, fast_hot
+     - 231.8 us, eleven windows
+   * - ladder_ac
+     - one ladder, vg and dump held at vcm, each bit alone steered to vg, current into vg from 1 kHz to 10 MHz
+     - typical, fast_hot
+     - AC
+   * - path_tone
+     - whole macro, replayed drive, the stopband bench's tones at 10 kHz and 1.5 MHz only, out, vg, oa and vin saved
+     - typical, fast_hot
+     - 152.5 us, seven windows
+
+The bench sources in ladder_tone and ladder_ac are measuring instruments. Nothing in the macro's netlist was changed for these runs.
+
+Virtual ground at slow_cold
+---------------------------
+
+``python3 -m eisfir.probes vg`` reads the three vg runs and treats every clock of path A's window. For each clock it takes the vg excursion from its value before the edge, the time after the edge at which vg last lies more than 1 mV from its value at the end of the clock, and the integral of (vg - vcm) over the clock. The integral is split into its settling part, the integral of vg less its end-of-clock value, and its static part.
+
+The charge that vg takes from a clock is the integral of (vg - vcm) times the ladder's output conductance at that clock's code. That conductance is g(code)/R, from a nodal solution of the ideal R-2R ladder with its input and dump nodes held (g is 0.5 at code 128, 0.34 at code 32 and 1.33 at code 255). The clock's own charge is code/256 times the integral of (vin - vcm), divided by R, taken from the saved vin. R cancels in their ratio, and the movement of vin appears separately as the kick term, code/256 times the integral of vin less its end-of-clock value. The part of each term that changes sign with the input is half the difference of the +80% and -80% runs, and it is a gain error. The part that does not is half their sum, which the zero-input run confirms, and it is an offset. Shares are of a full window's charge at 80% of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (vg run, slow_cold, schematic)
+     - +80%
+     - 0
+     - -80%
+   * - vg excursion at a code change, largest up and down (mV)
+     - +45.1, -22.3
+     - +45.1, -22.3
+     - +45.2, -22.3
+   * - settling to 1 mV after a code change, median and worst (ns)
+     - 43, 69
+     - 40, 67
+     - 39, 60
+   * - vg excursion at the window's closing swap (mV)
+     - 126
+     - 38
+     - 87
+   * - settling to 1 mV after that swap (ns)
+     - 119
+     - 67
+     - 107
+   * - vin kick at a code change, largest (mV)
+     - 1.81
+     - 1.81
+     - 1.82
+   * - static vg less vcm, mean over the window (mV)
+     - +0.20
+     - -0.09
+     - -0.36
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge term (vg run, slow_cold, schematic)
+     - follows the input (gain, % of the window)
+     - does not (offset, % of a full-scale window)
+   * - vg settling after code changes
+     - -0.008
+     - +0.04 (0.10 at zero input)
+   * - vg static offset
+     - +2.03
+     - -0.49
+   * - vin kick
+     - -0.004
+     - +0.005
+
+The excursions at code changes are the same at every input level within 0.1 mV, so they come from the switches' gate charge and not from the signal. Their settling moves 0.04% of a window's charge as an offset, which the bank's zero-input sample removes, and under 0.01% as a gain. In a single clock at a low code the settling takes up to 2% of that clock's charge, and that part also cancels between the two input polarities. The swap's excursion grows with the input because the finished bank leaves vg with its charge, but the code is 0 in that clock, so no ladder current is lost to it.
+
+The static part is the loop's finite bandwidth seen from vg. A constant ladder current needs an input of about I/(2 pi f_u C) at the amplifier to keep the output ramping, which here is 0.46 mV for the odd part at full code. Through the ladder's output conductance it takes 2.0% of the window's charge as a gain error, and up to 4.7% in one clock, depending on the code through g(code). Because g(code) does not follow the code smoothly, this is a code-dependent compression and shapes the window, not only its gain. Fitting the odd part of the per-clock step of oa to the signal charge leaves a residual of 1.53% of the steps, and 1.39% once the vg term is taken off.
+
+Stopband at 1.5 MHz
+-------------------
+
+Each tone is measured as in the stopband bench, as the root-sum-square of one window in sine phase and one in cosine phase, with the zero-input window of the same bank subtracted, relative to 10 kHz. ``python3 -m eisfir.probes tone`` prints the rejection, the level of the departure from the ideal staircase, and the response relative to 10 kHz as a vector, so that the runs can be subtracted from each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - 1.5 MHz, typical (dB)
+     - 1.5 MHz, fast_hot (dB)
+     - departure from the staircase, typical, fast_hot (dB below 10 kHz)
+   * - ideal 8-bit staircase (computed)
+     - 58.0
+     - 58.0
+     -
+   * - ladder_ac, each bit's complex current, ladder RC alone
+     - 52.0
+     - 51.0
+     - 54.3, 53.1
+   * - ladder_tone, stiff source
+     - TBD
+     - TBD
+     - TBD
+   * - ladder_tone, 100 kohm divider
+     - TBD
+     - TBD
+     - TBD
+   * - path_tone, out samples
+     - TBD
+     - TBD
+     - TBD
+   * - stopband bench, sign-off run
+     - 52.4
+     - 49.8
+     -
+
+Mechanism
+---------
+
+TBD
+
+What the model must carry
+-------------------------
+
+TBD
