@@ -20,7 +20,7 @@ Probe runs
      - slow_cold
      - 31.8 us, one window of path A and its closing swap
    * - ladder_tone
-     - both ladders alone, codes replayed, vg and dump of each held at vcm by bench sources, the stopband bench's tones scaled to the same 41.7 mV at vin, behind the 100 kohm divider (``source=100k``) or a stiff source (``source=1``); the window charge is the current into path A's vg source, integrated by the simulator
+     - both ladders alone, codes replayed, vg and dump of each held at vcm by bench sources, the stopband bench's tones scaled to the same 41.7 mV at vin, behind the 100 kohm divider (``source=100k``) or a stiff source (``source=1``). The window charge is the current into path A's vg source, integrated by the simulator.
      - typical, fast_hot
      - 231.8 us, eleven windows
    * - ladder_ac
@@ -39,7 +39,7 @@ Virtual ground at slow_cold
 
 ``python3 -m eisfir.probes vg`` reads the three vg runs and treats every clock of path A's window. For each clock it takes the vg excursion from its value before the edge, the time after the edge at which vg last lies more than 1 mV from its value at the end of the clock, and the integral of (vg - vcm) over the clock. The integral is split into its settling part, the integral of vg less its end-of-clock value, and its static part.
 
-The charge that vg takes from a clock is the integral of (vg - vcm) times the ladder's output conductance at that clock's code. That conductance is g(code)/R, from a nodal solution of the ideal R-2R ladder with its input and dump nodes held (g is 0.5 at code 128, 0.34 at code 32 and 1.33 at code 255). The clock's own charge is code/256 times the integral of (vin - vcm), divided by R, taken from the saved vin. R cancels in their ratio, and the movement of vin appears separately as the kick term, code/256 times the integral of vin less its end-of-clock value. The part of each term that changes sign with the input is half the difference of the +80% and -80% runs, and it is a gain error. The part that does not is half their sum, which the zero-input run confirms, and it is an offset. Shares are of a full window's charge at 80% of full scale.
+The charge that vg takes from a clock is the integral of (vg - vcm) times the ladder's output conductance at that clock's code. That conductance is g(code)/R, from a nodal solution of the ideal R-2R ladder with its input and dump nodes held (g is 0.5 at code 128, 0.34 at code 32 and 1.33 at code 255). The clock's own charge is code/256 times the integral of (vin - vcm), divided by R, taken from the saved vin. R cancels in their ratio, and the movement of vin appears separately as the kick term, code/256 times the integral of vin less its end-of-clock value. The part of each term that changes sign with the input is half the difference of the +80% and -80% runs, and it is a gain error. The part that does not is half their sum, close to the zero-input run, and it is an offset. Shares are of a full window's charge at 80% of full scale.
 
 .. list-table::
    :header-rows: 1
@@ -89,14 +89,14 @@ The charge that vg takes from a clock is the integral of (vg - vcm) times the la
      - -0.004
      - +0.005
 
-The excursions at code changes are the same at every input level within 0.1 mV, so they come from the switches' gate charge and not from the signal. Their settling moves 0.04% of a window's charge as an offset, which the bank's zero-input sample removes, and under 0.01% as a gain. In a single clock at a low code the settling takes up to 2% of that clock's charge, and that part also cancels between the two input polarities. The swap's excursion grows with the input because the finished bank leaves vg with its charge, but the code is 0 in that clock, so no ladder current is lost to it.
+The excursions at code changes are the same at every input level within 0.1 mV, so they come from the switches' gate charge and not from the signal. Their settling moves 0.04% of a window's charge as an offset, which the bank's zero-input sample removes, and under 0.01% as a gain. In a single clock at a low code the settling takes up to 2% of that clock's charge, and that part also cancels between the two input polarities. The excursion at the closing swap grows with the input because oa has to move from the finished bank's level to the new bank's. The code is 0 in that clock, so no ladder current is lost to it.
 
 The static part is the loop's finite bandwidth seen from vg. A constant ladder current needs an input of about I/(2 pi f_u C) at the amplifier to keep the output ramping, which here is 0.46 mV for the odd part at full code. Through the ladder's output conductance it takes 2.0% of the window's charge as a gain error, and up to 4.7% in one clock, depending on the code through g(code). Because g(code) does not follow the code smoothly, this is a code-dependent compression and shapes the window, not only its gain. Fitting the odd part of the per-clock step of oa to the signal charge leaves a residual of 1.53% of the steps, and 1.39% once the vg term is taken off.
 
 Stopband at 1.5 MHz
 -------------------
 
-Each tone is measured as in the stopband bench, as the root-sum-square of one window in sine phase and one in cosine phase, with the zero-input window of the same bank subtracted, relative to 10 kHz. ``python3 -m eisfir.probes tone`` prints the rejection, the level of the departure from the ideal staircase, and the response relative to 10 kHz as a vector, so that the runs can be subtracted from each other.
+Each tone is measured as in the stopband bench, as the root-sum-square of one window in sine phase and one in cosine phase relative to 10 kHz, each with a zero-input window subtracted. ``python3 -m eisfir.probes tone`` prints the rejection, the level of the departure from the ideal staircase, and the response relative to 10 kHz as a vector, so that runs can be subtracted from each other. The ladder runs take each window from the middle of its code-0 clock, because the window's first edge is also a code change.
 
 .. list-table::
    :header-rows: 1
@@ -114,28 +114,74 @@ Each tone is measured as in the stopband bench, as the root-sum-square of one wi
      - 51.0
      - 54.3, 53.1
    * - ladder_tone, stiff source
-     - TBD
-     - TBD
-     - TBD
+     - 51.9
+     - 51.2
+     - 54.3, 53.2
    * - ladder_tone, 100 kohm divider
-     - TBD
-     - TBD
-     - TBD
+     - 52.0
+     - 51.1
+     - 54.7, 53.6
    * - path_tone, out samples
-     - TBD
-     - TBD
-     - TBD
+     - 51.1
+     - 49.6
+     - 52.8, 51.3
    * - stopband bench, sign-off run
      - 52.4
      - 49.8
      -
 
+The ladder runs give 48.0 and 61.1 dB at 100 kHz and 300 kHz at both corners, within 0.2 dB of the staircase, so the loss is confined to the higher tone. Taking the runs as vectors apart gives each mechanism's own departure at 1.5 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mechanism at 1.5 MHz
+     - Runs compared
+     - typical (dB below 10 kHz)
+     - fast_hot (dB below 10 kHz)
+   * - ladder RC lag
+     - ladder_ac less the staircase
+     - 54.3
+     - 53.1
+   * - switch edges
+     - ladder_tone stiff less ladder_ac
+     - 87.4
+     - 82.4
+   * - vin kick and coupling between the paths
+     - ladder_tone 100 kohm less stiff
+     - 77.2
+     - 72.5
+   * - amplifier and bank, vg settling among them
+     - path_tone less ladder_tone 100 kohm
+     - 64.8
+     - 64.1
+   * - vg's offset through the ladder's output conductance
+     - path_tone, saved vg times g(code)
+     - 73.5
+     - 75.8
+
+The ladder's RC lag is the mechanism. It alone takes 1.5 MHz from 58.0 to 52.0 dB at typical and to 51.0 dB at fast_hot, so it costs 6.0 and 7.0 dB. The switch edges and the kick on vin stay 18 dB or more below it. The amplifier and the bank add a departure of about -64 dB, which moves the figure a further 0.9 dB at typical and 1.5 dB at fast_hot. Only part of that is vg's measured offset acting through the ladder's output conductance, and the rest was not traced further.
+
 Mechanism
 ---------
 
-TBD
+In ladder_ac each bit's current into vg lags the next higher bit's by about 9.4 ns at typical and 10.9 ns at fast_hot, so bit 0 arrives 65 ns (typical) and 75 ns (fast_hot) after bit 7. That is 34 deg and 40 deg at 1.5 MHz. The lag adds one step for every series section between the input and the leg, which is the signature of capacitance on the ladder's series nodes. A model in which bit b is delayed by (7 - b) times 9.2 ns already gives 52.3 dB, against 52.0 dB from the AC run.
+
+The series dummies carry most of that capacitance. At the operating point (ladder_caps) each 12 um by 0.3 um dummy has 14.6 fF from gate to each side in its NMOS and 13.8 fF in its PMOS at typical, with 3.1 to 3.4 fF of junction, so each side of a dummy pair holds 35 fF (37 fF at fast_hot). An rppd unit has about 9 fF at each end and the wire load is 3 fF a node. A lumped nodal estimate of the ladder, a short calculation not kept in the project, gives bit 0 a lag of 12 deg at 1.5 MHz and 56.7 dB with the rppd and wire capacitance alone, and 29 deg and 53.2 dB once 35 fF is added at each side of every dummy. The dummies' gates are tied to the rails, so their channel capacitance loads the series path exactly where the low legs' current passes. The leg switches sit next to vg or the dump node, which are held, and add little lag.
 
 What the model must carry
 -------------------------
 
-TBD
+The model has to take each bit's complex current against frequency from an AC run of the ladder as drawn, with its series dummies, at the corner. A nodal model of the rppd units alone leaves out about 5 dB at 1.5 MHz. The extracted ladder will add wiring to the same series nodes, so the lag should be taken from its extracted netlist once it exists. A delay of (7 - b) times 9.2 ns (typical) or 10.5 ns (fast_hot) on bit b comes within 0.5 dB of the AC result.
+
+The model also has to carry vg's static offset through the ladder's output conductance at each code, because it is a gain error of 2% of the window at slow_cold that varies with the code and shapes the window. The code-change spikes on vg and the kick on vin follow the switches and not the input. They integrate to an offset that the zero-input sample removes, and their share of the signal is under 0.01%, so the model need not carry them. The departure of about -64 dB that the amplifier and bank add at 1.5 MHz is not yet explained, and the agreement row is where it will show.
+
+Zero-input reference
+--------------------
+
+The first window after wake-up has no code change at its first edge, so its zero-input sample differs from later ones by 149 uV at out at typical and 87 uV at fast_hot (path_tone). The stopband bench averages that window with a later one for bank 0's reference, so its 1.5 MHz figure carries half of this difference. Taken from the later zero-input window alone, path_tone gives 51.1 dB (typical) and 49.6 dB (fast_hot). With the stopband bench's average it gives 52.4 and 49.0 dB. The bench's own figures are not changed here.
+
+Not run
+-------
+
+The stopband probes were run at typical and fast_hot only, and the vg probe at slow_cold only. No probe used the extracted ladder or mismatch. The path probe holds the 10 kHz and 1.5 MHz tones only, and 100 kHz and 300 kHz were taken from the ladder runs and the stopband bench.

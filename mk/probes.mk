@@ -4,7 +4,11 @@ PROBE := $(PYTHON) -m eisfir.probes
 
 .PHONY: probes probes-vg probes-ladder probes-path
 
-probes: probes-vg probes-ladder probes-path
+# one step after another, because each step already runs up to three simulations
+probes: build
+	$(MAKE) probes-vg
+	$(MAKE) probes-ladder
+	$(MAKE) probes-path
 
 # slow_cold, where the integrator loop is slowest
 VG_RUNS := $(PROBES_OUT)/vg/spec/vg
