@@ -256,10 +256,6 @@ def window_starts(columns, vddd, count):
     return found[:count + 1]
 
 
-def window_sums(time, value, starts):
-    return [integral(time, value, start, stop) for start, stop in zip(starts[:-1], starts[1:])]
-
-
 def clock_sums(time, value, codes, starts, weight):
     """Sum over the clocks of each window of weight(code) times the integral of value."""
     sums = []
