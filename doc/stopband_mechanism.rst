@@ -89,7 +89,7 @@ The charge that vg takes from a clock is the integral of (vg - vcm) times the la
      - -0.004
      - +0.005
 
-The excursions at code changes are the same at every input level within 0.1 mV, so they come from the switches' gate charge and not from the signal. Their settling moves 0.04% of a window's charge as an offset, which the bank's zero-input sample removes, and under 0.01% as a gain. In a single clock at a low code the settling takes up to 2% of that clock's charge, and that part also cancels between the two input polarities. The excursion at the closing swap grows with the input because oa has to move from the finished bank's level to the new bank's. The code is 0 in that clock, so no ladder current is lost to it.
+The excursions at code changes are the same at every input level within 0.1 mV, so they come from the switches' gate charge and not from the signal. Their settling moves 0.04% of a window's charge as an offset, which the bank's zero-input sample removes, and under 0.01% as a gain. In a single clock at a low code the part of the settling that follows the input reaches 2% of that clock's charge, but these parts sum to under 0.01% over the window. The excursion at the closing swap grows with the input because oa has to move from the finished bank's level to the new bank's. The code is 0 in that clock, so no ladder current is lost to it.
 
 The static part is the loop's finite bandwidth seen from vg. A constant ladder current needs an input of about I/(2 pi f_u C) at the amplifier to keep the output ramping, which here is 0.46 mV for the odd part at full code. Through the ladder's output conductance it takes 2.0% of the window's charge as a gain error, and up to 4.7% in one clock, depending on the code through g(code). Because g(code) does not follow the code smoothly, this is a code-dependent compression and shapes the window, not only its gain. Fitting the odd part of the per-clock step of oa to the signal charge leaves a residual of 1.53% of the steps, and 1.39% once the vg term is taken off.
 
