@@ -7,7 +7,9 @@ from .samples import strobed
 from .wave import WaveError, column, crossings, read, run_command
 
 # path A's windows in order: two zero-input windows (banks 0 and 1), then each tone in
-# sine phase on bank 0 and cosine phase on bank 1, then bank 0 at zero input again
+# sine phase on bank 0 and cosine phase on bank 1, then bank 0 at zero input again.
+# the first window follows the wake with no code change at its start, and its offset differs
+# from the later windows' by 0.09 to 0.15 mV, so bank 0's reference is the last window alone.
 TONES = (10e3, 100e3, 300e3, 1.5e6)
 WINDOWS = 3 + 2 * len(TONES)
 
@@ -17,7 +19,7 @@ def magnitudes(values):
     values = np.asarray(values, float)
     if len(values) != WINDOWS:
         raise WaveError(f"{len(values)} path A windows, {WINDOWS} expected")
-    zero = {0: (values[0] + values[-1]) / 2, 1: values[1]}
+    zero = {0: values[-1], 1: values[1]}
     found = {}
     for index, tone in enumerate(TONES):
         sine = values[2 + 2 * index] - zero[0]

@@ -79,6 +79,14 @@ def test_stopband_rejection_known_answer():
     assert worst == pytest.approx(40.0, abs=1e-6) and tone == 100e3
 
 
+def test_stopband_reference_is_the_last_zero_window():
+    values = window_values((0.2, 0.4), [(0.002, 1.0), (0.0002, 2.0), (0.001, 0.1)])
+    shifted = [values[0] + 0.0005] + values[1:]
+    assert stopband.magnitudes(shifted) == pytest.approx(stopband.magnitudes(values))
+    moved = values[:-1] + [values[-1] + 0.0005]
+    assert stopband.magnitudes(moved)[100e3] != pytest.approx(stopband.magnitudes(values)[100e3])
+
+
 def test_stopband_picks_the_worst_in_either_order():
     first = stopband.rejection(stopband.magnitudes(window_values((0.2, 0.0), [(0.002, 0.0), (0.004, 0.0), (0.001, 0.0)])))
     second = stopband.rejection(stopband.magnitudes(window_values((0.2, 0.0), [(0.004, 0.0), (0.002, 0.0), (0.001, 0.0)])))
