@@ -147,3 +147,53 @@ The architecture was reviewed before design work by working concrete cases throu
      - minor
      - None in the row. The model row covers the whole band.
      - stopband_model (*not built*)
+
+Review of the first landed circuit
+----------------------------------
+
+The landed schematic macro was reviewed a second time from its netlists, benches and waveforms, with a clean-clone CI run and fast_hot runs of the function deck around its failing edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A clean-clone CI took 71 minutes on 8 cores and 22,900 s of CPU, too long for a machine with two cores.
+     - serious
+     - Transient tolerance 1e-3 after stopband, function and image were compared at both settings. Replays without a clock source. A wake-up record no longer than the row needs.
+     - CI's CPU seconds and duration, recorded in the datasheet with each bench's cost
+   * - 29
+     - The function run at fast_hot stopped at 32.5 us with a 1e-19 s timestep at a bank reset.
+     - serious
+     - The bootstrapped switch mended (finding 33). Simulator tolerances are the same in every bench and at every corner.
+     - function at every corner
+   * - 30
+     - vg jumps at each code change and at a bank swap, and whether this is a gain error or an offset was not shown.
+     - minor
+     - Measured at slow_cold. The settling is an offset (0.04% of a window's charge). The static vg at full code is a code-dependent gain error of 2.0% that the model carries per code.
+     - vg probe run (``make probes``); stopband_model and agreement (*not built*)
+   * - 31
+     - The schematic lost 6 to 8 dB at 1.5 MHz against the ideal staircase with no mechanism named.
+     - minor
+     - Found to be the ladder's own RC lag, set by the capacitance of the series dummies (about 9.4 ns from bit to bit). The model carries each bit's complex current.
+     - ladder_ac and ladder_tone probe runs; stopband on the extracted ladder; stopband_model (*not built*)
+   * - 32
+     - wakeup printed 31.75 us at every corner, so its margin to the 0.5% bound was not seen.
+     - minor
+     - The wakeup bench prints each wake's first valid sample error as a share of the bound.
+     - wakeup
+   * - 33
+     - At fast_hot the read switch's boot capacitor top plate fell 0.51 V below vdda at turn-off, forward-biasing the PMOS wells on it.
+     - serious
+     - The lift device opens before the gate discharges, the gate discharges through a cascode into an internal node, and the bottom plate is grounded last. The top plate now stays within 0.02 to 0.05 V of vdda at turn-off. The switch's own stress target is still missed by 0.03 to 0.05 V for under a nanosecond (listed in ``signoff/pending``).
+     - bootsw at every corner and crossing (``top_margin_v``); function at fast_hot
+   * - 34
+     - The integrator loop's gain is 43.6 to 50 dB, not the 60 dB planned, so the integrator leaks at the ends of the swing.
+     - minor
+     - Not recovered. The stability bench prints the loop gain at every corner and crossing, and the function run at ss, 1.08 V and 85 C is recorded.
+     - stability (``loop_gain_db``); recorded function run at ss, 1.08 V, 85 C

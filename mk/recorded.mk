@@ -19,7 +19,10 @@ build/vectors/skew_%.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
 	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 115 --skew 2 --late $*
 
 # one run at a time, since both read build/vectors/skew.inc
-recorded-skew: build build/vectors/skew_even.inc build/vectors/skew_odd.inc recorded-overload
+$(OVERLOAD_RUNS)/typical_over_0.8/wave.txt:
+	$(MAKE) recorded-overload
+
+recorded-skew: build build/vectors/skew_even.inc build/vectors/skew_odd.inc $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt
 	for late in even odd; do \
 	  cp build/vectors/skew_$$late.inc build/vectors/skew.inc && \
 	  $(SIGNOFF) sim $(RECORDED) skew --corner typical --out $(RECORDED_OUT)/skew_$$late && \
@@ -27,8 +30,9 @@ recorded-skew: build build/vectors/skew_even.inc build/vectors/skew_odd.inc reco
 	    $(RECORDED_OUT)/skew_$$late/spec/skew/typical/wave.txt --name skew_$$late || exit 1; \
 	done
 
+# the references are the same benches at typical in the sign-off run
 recorded-vddd: build
-	$(SIGNOFF) sim $(CONFIG) power function --corner typical --at vddd=1.14,1.2 --out $(RECORDED_OUT)/vddd
+	$(SIGNOFF) sim $(CONFIG) power function --corner typical --at vddd=1.14 --out $(RECORDED_OUT)/vddd
 
 recorded-slow-hot: build
 	$(SIGNOFF) sim $(CONFIG) function --corner slow_cold --at temp=85 --out $(RECORDED_OUT)/slow_hot
