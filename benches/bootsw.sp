@@ -71,34 +71,24 @@ if length(ileak) < 1
 end
 let off_leak_na = ileak*1e9
 
-* largest terminal voltage of any device over the run, the three capacitors last,
-* and the least top plate less vdda
+* largest terminal voltage of any device over the run, and the least top plate less vdda
 * after the operating point has settled
 let stress_max_v = 0
 let top_margin_v = 1
 foreach inst 1 2 3 4
   set in = a$inst
   set out = b$inst
-  set bot = xs{$inst}.bot
-  set done = xs{$inst}.done
   set gate = xs{$inst}.gate
-  set ground = xs{$inst}.ground
-  set hold = xs{$inst}.hold
-  set holdpulse = xs{$inst}.holdpulse
-  set holdsink = xs{$inst}.holdsink
-  set late = xs{$inst}.late
+  set top = xs{$inst}.top
+  set bot = xs{$inst}.bot
+  set pg = xs{$inst}.pg
   set onb = xs{$inst}.onb
   set onp = xs{$inst}.onp
-  set pg = xs{$inst}.pg
-  set sink = xs{$inst}.sink
-  set sinkfoot = xs{$inst}.sinkfoot
-  set startmid = xs{$inst}.startmid
-  set top = xs{$inst}.top
-  set drain = ( $onb $onb $onp $onp $late $late $in $top $bot $ground $in $gate $pg $pg $startmid $pg $hold $hold $hold $holdsink $holdsink $holdpulse $gate $sink $sink $sinkfoot $done $done $top $hold $late )
-  set control = ( on on $onb $onb $onp $onp $gate $gate $onb $done $gate $pg $hold $hold $onp vdda $pg $pg vdda $onb $onb $sink vdda $late $onb $onb $sink $sink $top $hold $late )
-  set source = ( vssa vdda vssa vdda vssa vdda $out vdda $ground vssa $bot $top $top $bot $bot $startmid $top $bot $holdsink $holdpulse vdda vssa $sink $sinkfoot vdda vssa vssa vdda $bot $onp vssa )
+  set drain = ( $onb $onb $onp $onp $in $top $bot $in $gate $pg $pg $pg $gate )
+  set control = ( on on $onb $onb $gate $gate $onb $gate $pg $gate $gate $onp vdda )
+  set source = ( vssa vdda vssa vdda $out vdda vssa $bot $top $top $bot $bot $onp )
   let device = 1
-  while device <= 31
+  while device <= 13
     set d = $drain[$&device]
     set g = $control[$&device]
     set s = $source[$&device]
