@@ -5,13 +5,13 @@ The switch lifts its gate from a boot capacitor whose top plate carries the well
 
 Grounding the bottom plate first cannot be made safe. The gate takes part of the boot charge at turn-on, so the boot voltage left on the capacitor is below vdda (about 0.8 vdda with 74 fF), and with the top plate floating the bottom plate's fall always pulls the top plate that far below vdda.
 
-The switch now turns off in this order:
+A redesigned switch (kept in the project's history as commit 7c3f6bb) turned off in this order:
 
 1. The lift latch opens the lift. Its input (hold) is kicked down by the falling onp through a 6 fF capacitor and pulled down through a cascode while the gate-discharge sink is still high, so the lift's gate goes to the top plate while the gate is still boosted. The kick keeps hold within about vdd of the top plate.
 2. The gate discharges through a cascode into an internal sink node, pulled down weakly and only after the slow rise of late, so the cascode never sees the boosted gate against ground. As the gate falls, the recharge device turns on and brings the top plate down to vdda.
 3. The bottom plate is grounded last, through a long device gated by done (the sink is low), while the recharge device holds the top plate at vdda.
 
-At turn-on the sink is taken to vdda, so the cascode precharges the gate from the supply and the top plate does not feed the gate alone. The boot capacitor went from 74 fF to 150 fF, which keeps the top plate above vdda while closed with the input at vcm - 0.3 V, and the recharge device is 2 um wide.
+At turn-on its sink was taken to vdda, so the cascode precharges the gate from the supply and the top plate does not feed the gate alone. Its boot capacitor was 150 fF instead of 74 fF, which kept the top plate above vdda while closed with the input at vcm - 0.3 V, and its recharge device 2 um wide. It had 28 transistors against the first switch's 13.
 
 Intermediate versions were run in scratch copies of the bootsw bench at typical before the one above:
 
@@ -24,7 +24,7 @@ Intermediate versions were run in scratch copies of the bootsw bench at typical 
 Results
 -------
 
-From the bootsw bench (schematic) at the final design of this note. Stress is the largest voltage between any two terminals of any device of the switch, the boot, kick and delay capacitors included, over the whole run. The top plate margin is the least top plate voltage less vdda after the first 100 ns.
+From the bootsw bench (schematic) with the redesigned switch. Stress is the largest voltage between any two terminals of any device of the switch, the boot, kick and delay capacitors included, over the whole run. The top plate margin is the least top plate voltage less vdda after the first 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ The bank testbench (schematic) is unchanged by the new switch within its own fig
      - 0.00005
      - -0.91
 
-The stress limit is still exceeded at typical, slow_cold and its two crossings by 0.03 V to 0.05 V, for well under a nanosecond at turn-off, between the top plate and hold (the lift latch's pull-up) and across the hold cascode. It remains on the pending list.
+With the redesigned switch the stress limit was still exceeded at typical, slow_cold and its two crossings by 0.03 V to 0.05 V, for well under a nanosecond at turn-off, between the top plate and hold (the lift latch's pull-up) and across the hold cascode.
 
 Probes
 ------
@@ -146,3 +146,10 @@ Probes
    * - least s0
      - -0.183 V
      - -0.183 V
+
+Withdrawn
+---------
+
+The redesigned switch passed its own bench and bank bench at every corner and crossing, and the function run at typical (66.99 dB). In the whole macro it failed at power-up. A clean-clone CI run at reltol 1e-3 stopped the stopband, function and wakeup runs at slow_cold at 0.123 to 0.126 us, while vdda ramped through 0.5 V, and a stopband run at reltol 1e-4 stopped the same way at 0.160 us, each with a 1.25e-19 s timestep and trouble at vcm. At 1e-3 the image run of mismatch sample 1 also stopped at 1.30 us and the stopband run at typical at 161.7 us. A copy of the failing slow_cold deck with every node saved showed the reset switches' top plates at 0.16 V with vdda at 0.53 V just before the failure, which forward-biases the recharge device's source junction into its well by 0.37 V. Whether that junction or another node of the new switch stops the run was not traced further. The same deck with the first switch in its place ran past that point. No function run at fast_hot with the redesigned switch finished within its time limit, so it was never shown to mend that row either.
+
+The macro therefore keeps the first switch. Its top plate still falls 0.48 to 0.51 V below vdda at turn-off at every corner (bootsw bench, ``top_margin_v``), its stress is 1.247 V at slow_cold against 1.18 V, and the function row at fast_hot stays open. These three attempts (the first switch, the redesign without the kick capacitor, the redesign with it) are the recorded attempts for the switch's stress and top plate. A next attempt should keep the turn-off order but take the recharge device's well off the top plate during power-up, for example with a well switch to the higher of vdda and the top plate, and must be run through the whole-macro benches at slow_cold before it replaces the first switch.
