@@ -106,7 +106,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - rppd end capacitance at 1 um width drops the window to 41.2 dB near 4.5 MHz.
      - serious
      - Ladder units 0.5 um wide.
-     - stopband on the extracted ladder (layout *not built*); stopband_model (*not built*)
+     - stopband on the extracted ladder; stopband_model (*not built*)
    * - 20
      - Read and strobe ended on the same edge.
      - minor
@@ -136,7 +136,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - 200 kohm ladder units delay the low legs and cost 1.4 to 1.9 dB near 2.1 MHz.
      - serious
      - Ladder units of 100 kohm at 0.5 um, banks of 21 pF.
-     - stopband_model (*not built*); stopband on the extracted ladder (layout *not built*)
+     - stopband_model (*not built*); stopband on the extracted ladder
    * - 26
      - The sequencer in d_cosim costs 1.2 to 1.5 s a clock, so the longest run nears 30 minutes.
      - serious
@@ -165,13 +165,13 @@ The landed schematic macro was reviewed a second time from its netlists, benches
    * - 28
      - A clean-clone CI took 71 minutes on 8 cores and 22,900 s of CPU, too long for a machine with two cores.
      - serious
-     - Transient tolerance 1e-3 after stopband, function and image were compared at both settings. Replays without a clock source. A wake-up record no longer than the row needs.
+     - Replays without a clock source, which carried no signal into the macro but cost about a fifth of a replayed run in breakpoints, and a wake-up record no longer than the row needs. A transient tolerance of 1e-3 stopped runs with the timestep failure of finding 29 and was withdrawn, so CI stays above its CPU budget (listed in ``signoff/pending``).
      - CI's CPU seconds and duration, recorded in the datasheet with each bench's cost
    * - 29
      - The function run at fast_hot stopped at 32.5 us with a 1e-19 s timestep at a bank reset.
      - serious
-     - The bootstrapped switch mended (finding 33). Simulator tolerances are the same in every bench and at every corner.
-     - function at every corner
+     - Not mended. The switch redesigned for finding 33 passed the failing edge but stopped the whole-macro runs at power-up at slow_cold and was withdrawn. Simulator tolerances are the same in every bench and at every corner.
+     - function at every corner (open at fast_hot, listed in ``signoff/pending``)
    * - 30
      - vg jumps at each code change and at a bank swap, and whether this is a gain error or an offset was not shown.
      - minor
@@ -190,8 +190,8 @@ The landed schematic macro was reviewed a second time from its netlists, benches
    * - 33
      - At fast_hot the read switch's boot capacitor top plate fell 0.51 V below vdda at turn-off, forward-biasing the PMOS wells on it.
      - serious
-     - The lift device opens before the gate discharges, the gate discharges through a cascode into an internal node, and the bottom plate is grounded last. The top plate now stays within 0.02 to 0.05 V of vdda at turn-off. The switch's own stress target is still missed by 0.03 to 0.05 V for under a nanosecond (listed in ``signoff/pending``).
-     - bootsw at every corner and crossing (``top_margin_v``); function at fast_hot
+     - Not mended. A redesign that opened the lift before the gate discharged and grounded the bottom plate last held the top plate within 0.05 V of vdda at turn-off, but it stopped the whole-macro runs at power-up at slow_cold and was withdrawn. The bootsw bench prints the top plate margin (listed in ``signoff/pending``).
+     - bootsw at every corner (``top_margin_v``); function at fast_hot
    * - 34
      - The integrator loop's gain is 43.6 to 50 dB, not the 60 dB planned, so the integrator leaks at the ends of the swing.
      - minor
