@@ -27,6 +27,7 @@ sim: build
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ladder.toml
 
 clean:
 	rm -rf build

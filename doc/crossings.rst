@@ -355,7 +355,7 @@ The bias current follows the rppd corner, as a beta multiplier's should (2.65 uA
      - 9.60
      - met
 
-The ladder bench simulates the ladder's schematic. The ladder is being drawn, and its extracted figures will come from its own configuration.
+These ladder figures come from the ladder's schematic with its estimated wire loads, run before the ladder was drawn. The extracted ladder's linearity at the three corners and over mismatch is given in the datasheet.
 
 Misses
 ------
@@ -453,4 +453,4 @@ The rows stability_mismatch and startup_mismatch add twelve runs to CI. One stab
 Not run
 -------
 
-No whole-macro bench (function, stopband, wakeup, image, power) was run at a crossing or with the amplifier offsets above, and the bootstrapped switch and the bank were not characterised at the crossings. The ladder was run over six samples by ``signoff sim`` only, with no row in CI.
+No whole-macro bench (function, stopband, wakeup, image, power) was run at a crossing, and the recorded function run at ss, 1.08 V and 85 C that finding 34 of the design review asks for has not been made. The bootstrapped switch and the bank of the macro were not run at the crossings: ``make crossings`` now includes their benches and the ladder's extracted netlist, but it has not been run since. The ladder's schematic was run over six samples by ``signoff sim``. The extracted ladder is held over the same six samples by the row linearity_mismatch of ``signoff/ladder.toml``.

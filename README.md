@@ -52,9 +52,9 @@ make sim
 make test
 ```
 
-`make signoff` runs the whole sign-off, every bench at every corner, as CI does (`.ci/run`).
+`make signoff` runs the whole sign-off, every bench at every corner and the ladder's DRC, LVS and extracted linearity, as CI does (`.ci/run`). `make layout` draws the ladder into `build/layout/`, and `make layout-picture` renders `doc/ladder_layout.png` from it. Runs outside CI, whose results are written in the datasheet and the design notes: `make crossings` (the blocks at the crossed corners), `make recorded` (overload, control skew, low vddd and a hot slow function run) and `make probes` (virtual ground and stopband probes).
 
-The project needs `signoff`, the sign-off command of this workplace, which runs the benches through ngspice at the corners of the specification and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`) and Python 3.11.
+The project needs `signoff`, the sign-off command of this workplace, which runs the benches through ngspice at the corners of the specification and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), KLayout 0.30 for the ladder's layout script, Magic and Netgen for signoff's extraction and LVS, and Python 3.11.
 
 ## Layout of the project
 
@@ -62,8 +62,10 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 |---|---|
 | `spice/` | one hand-written subcircuit a block: eisfir_bias, eisfir_ladder, eisfir_ota and eisfir_bootsw (leaf cells), eisfir_bank, eisfir_path and eisfir_core (composition) |
 | `rtl/` | the sequencer `eisfir_seq.sv`, its generated window table and the recorder testbench |
-| `benches/` | plain ngspice decks, one a row, and block characterisation decks |
+| `benches/` | plain ngspice decks, one a row, and block characterisation decks; `benches/crossings/` and `benches/probes/` hold the configurations and decks of runs outside CI, `benches/recorded.toml` the recorded runs |
 | `eisfir/` | the window generator, the vector recorder and the measurements (Python) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review table and notes on design failures |
+| `layout/` | the klayout.db script that draws one path's ladder, and the script that renders its picture |
+| `signoff/` | the sign-off configurations of the macro and of the drawn ladder, the locked limits and the pending list |
+| `mk/` | the Makefile's parts: sequencer, layout, recorded runs and probes |
+| `doc/` | the datasheet, the design review table, design notes (ladder layout, crossed corners and mismatch, virtual ground and stopband) and notes on design failures |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
