@@ -84,11 +84,12 @@ foreach inst 1 2 3 4
   set pg = xs{$inst}.pg
   set onb = xs{$inst}.onb
   set onp = xs{$inst}.onp
-  set drain = ( $onb $onb $onp $onp $in $top $bot $in $gate $pg $pg $pg $gate )
-  set control = ( on on $onb $onb $gate $gate $onb $gate $pg $gate $gate $onp vdda )
-  set source = ( vssa vdda vssa vdda $out vdda vssa $bot $top $top $bot $bot $onp )
+  set well = xs{$inst}.well
+  set drain = ( $onb $onb $onp $onp $in $top $bot $in $gate $pg $pg $pg $gate $well $well )
+  set control = ( on on $onb $onb $gate $gate $onb $gate $pg $gate $gate $onp vdda $top vdda )
+  set source = ( vssa vdda vssa vdda $out vdda vssa $bot $top $top $bot $bot $onp vdda $top )
   let device = 1
-  while device <= 13
+  while device <= 15
     set d = $drain[$&device]
     set g = $control[$&device]
     set s = $source[$&device]
