@@ -86,7 +86,7 @@ foreach inst 1 2 3 4
   set onp = xs{$inst}.onp
   set well = xs{$inst}.well
   set drain = ( $onb $onb $onp $onp $in $top $bot $in $gate $pg $pg $pg $gate $well $well )
-  set control = ( on on $onb $onb $gate $gate $onb $gate $pg $gate $gate $onp vdda $top vdda )
+  set control = ( on on $onb $onb $gate $gate $onb $gate $pg $gate $gate $onp vdda $gate vdda )
   set source = ( vssa vdda vssa vdda $out vdda vssa $bot $top $top $bot $bot $onp vdda $top )
   let device = 1
   while device <= 15

@@ -26,7 +26,7 @@ xpgon pg gate bot vssa sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u 
 xstart pg onp bot vssa sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * well switch
-xwellv well top vdda well sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; well to vdda while top is below it
+xwellv well gate vdda well sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; well to vdda while the gate is low, never floating when open
 xwellt well vdda top well sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; well to top while top is above vdda
 
 * gate discharge
