@@ -152,4 +152,11 @@ Withdrawn
 
 The redesigned switch passed its own bench and bank bench at every corner and crossing, and the function run at typical (66.99 dB). In the whole macro it failed at power-up. A clean-clone CI run at reltol 1e-3 stopped the stopband, function and wakeup runs at slow_cold at 0.123 to 0.126 us, while vdda ramped through 0.5 V, and a stopband run at reltol 1e-4 stopped the same way at 0.160 us, each with a 1.25e-19 s timestep and trouble at vcm. At 1e-3 the image run of mismatch sample 1 also stopped at 1.30 us and the stopband run at typical at 161.7 us. A copy of the failing slow_cold deck with every node saved showed the reset switches' top plates at 0.16 V with vdda at 0.53 V just before the failure, which forward-biases the recharge device's source junction into its well by 0.37 V. Whether that junction or another node of the new switch stops the run was not traced further. The same deck with the first switch in its place ran past that point. No function run at fast_hot with the redesigned switch finished within its time limit, so it was never shown to mend that row either.
 
-The macro therefore keeps the first switch. Its top plate still falls 0.48 to 0.51 V below vdda at turn-off at every corner (bootsw bench, ``top_margin_v``), its stress is 1.247 V at slow_cold against 1.18 V, and the function row at fast_hot stays open. These three attempts (the first switch, the redesign without the kick capacitor, the redesign with it) are the recorded attempts for the switch's stress and top plate. A next attempt should keep the turn-off order but take the recharge device's well off the top plate during power-up, for example with a well switch to the higher of vdda and the top plate, and must be run through the whole-macro benches at slow_cold before it replaces the first switch.
+The macro therefore went back to the first switch's turn-off. These three designs (the first switch, the redesign without the kick capacitor, the redesign with it) are the recorded attempts at the switch's stress and at keeping its top plate at vdda.
+
+Well switch
+-----------
+
+Each failure came where the top plate pulled a junction of its well forward (at the failing edge of the function run and during the supply ramp above), so the first switch was kept and its PMOS wells (recharge device, lift and lift pull-up) were moved from the top plate to a well node held at the higher of the top plate and vdda. One PMOS ties the well to the top plate while the top plate is above vdda, and one gated by the switch's gate ties it to vdda while the gate is low, so the well never floats while the switch is open. A first version gated the vdda device by the top plate, which left the well floating with the switch open (top plate at vdda), and the stopband run at typical stopped at 1.30 us, where WAKE closes all five reset switches at once.
+
+With the well switch the top plate still falls 0.45 to 0.50 V below vdda at turn-off (bootsw bench, ``top_margin_v``), but no junction is forward-biased by it. The on-resistance rose to 541, 1436 and 375 ohm at typical, slow_cold and fast_hot (2 kohm target), and the largest device voltage is 1.290, 1.238 and 1.395 V, still over vdd + 0.1 V at slow_cold. The whole-macro results with this switch are those of the datasheet's CI run.
