@@ -74,7 +74,7 @@ With en low the sequencer holds pd and every analog branch is open. When en rise
 Performance
 -----------
 
-The figures are from the whole sign-off run that CI makes (``signoff run signoff/eisfir.toml``), on the schematic with estimated wire loads and the kit's devices, at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). None is from an extracted layout, and none is from the model, which is not built yet.
+The figures are from the clean-clone CI run of commit f5627ef on this machine (started 06:51 UTC on 2026-12-20) (``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml``, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. No figure is from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -86,32 +86,27 @@ The figures are from the whole sign-off run that CI makes (``signoff run signoff
      - fast_hot
    * - function: SNDR of 10 kHz at 80% of full scale, 20 samples (dB)
      - 40 min
-     - 67.0
-     - 68.7
-     - not measured (timestep failure)
-   * - gain from source EMF to out at 10 kHz (V/V)
-     -
-     - 1.510
-     - 1.718
-     -
+     - running
+     - running
+     - running
    * - stopband: worst of 100 kHz, 300 kHz and 1.5 MHz below 10 kHz (dB)
      - 35 min
-     - 49.0
-     - 48.9
-     - 49.8
+     - 48.97
+     - 49.26
+     - running
    * - wakeup: en to the first sample within 0.5% (us)
      - 40 max
-     - 31.75
-     - 31.75
-     - 31.75
+     - running
+     - running
+     - running
    * - image: worst of 6 mismatch samples (dB)
      - 35 min
-     - 60.3
+     - 59.79 over samples 1 to 5; sample 6 stopped at 1.30 us
      -
      -
    * - active power (uW)
      - 40 max
-     - 23.5
+     - 23.60
      -
      -
    * - power-down current at 85 C (nA)
@@ -119,18 +114,10 @@ The figures are from the whole sign-off run that CI makes (``signoff run signoff
      - 70.0
      -
      -
-   * - stability: phase margin, worst over codes and levels (deg)
-     - 60 min
-     - 71.2
-     - 61.5
-     - 69.2
-   * - startup: worst of en, 1 us and 1 ms ramps (us)
-     - 5 max
-     - 0.78
-     - 1.38
-     - 0.58
 
-The function row at fast_hot is not measured: the live run stops at 32.5 us with a timestep failure at a bank reset. It is listed in ``signoff/pending``. The stopband figures per tone are:
+The function and wakeup runs and the stopband run at fast_hot of that CI run had not finished when this table was written, and their figures are in that run's ``spec/table.md``. Two short runs of the function deck at fast_hot with the present switch (``signoff sim``, records of 40 us and 60 us) passed the bank reset at 32.5 us where the first switch stopped the run. The image run of mismatch sample 6 stops at 1.30 us with a 1.25e-19 s timestep at vcm, where WAKE closes the four bank resets and the out reset at once. It is listed in ``signoff/pending``. The five other samples give 59.79, 66.77, 66.53, 67.25 and 62.26 dB, with path-and-bank gains of 1.5545 to 1.5588.
+
+Stopband per tone, each from one window in sine and cosine phase less that bank's zero-input sample, against a full-scale 10 kHz tone:
 
 .. list-table::
    :header-rows: 1
@@ -140,24 +127,24 @@ The function row at fast_hot is not measured: the live run stops at 32.5 us with
      - slow_cold
      - fast_hot
    * - 100 kHz (dB)
-     - 49.0
-     - 48.9
-     - 49.8
+     - 48.97
+     - 49.26
+     - running
    * - 300 kHz (dB)
-     - 59.0
-     - 58.8
-     - 64.0
+     - 59.13
+     - 59.91
+     - running
    * - 1.5 MHz (dB)
-     - 52.4
-     - 53.0
-     - 49.8
+     - 51.25
+     - 54.82
+     - running
 
-The model's stopband over 100 kHz to 4.5 MHz, the agreement between model and transistors, the sequencer's logic bench, reset test and flow are not built yet and have no figures.
+The zero-input reference of path A's bank 0 is taken from the last window of the stopband run alone. The first window after the wake has no code change at its start, and its offset differs from the later windows' by 0.15 mV at typical and 0.09 mV at fast_hot in the probe runs described below, which biased the figure when the two were averaged.
 
 Block figures
 -------------
 
-Each block has its own characterisation deck in ``benches/``. The figures below are from ``signoff sim signoff/eisfir.toml BENCH`` at all three corners on the schematic, with estimated wire loads, as last run in the working tree that is committed here.
+The block benches of that CI run had not run when this was written. The figures below are from ``signoff sim`` runs of the same benches at reltol 1e-4: the amplifier, loop and bias from the crossing runs (``make crossings``, with the ladder's schematic and the first switch for the loop), the bootstrapped switch and the bank on the present switch, and the ladder from ``signoff run signoff/ladder.toml`` on its extracted netlist. Targets are the blocks' own. In CI the rows ota_gbw, bootsw_ron and bank_droop hold the GBW, on-resistance and droop targets.
 
 .. list-table::
    :header-rows: 1
@@ -168,54 +155,6 @@ Each block has its own characterisation deck in ``benches/``. The figures below 
      - typical
      - slow_cold
      - fast_hot
-   * - eisfir_ladder
-     - INL (LSB, from the difference of +/- 41.7 mV sweeps)
-     - 0.5
-     - 0.008
-     - 0.17
-     - 0.043
-   * - eisfir_ladder
-     - input resistance spread over codes (%)
-     - 0.5
-     - 0.000002
-     - 0.0008
-     - 0.000001
-   * - eisfir_ladder
-     - input resistance (kohm)
-     - 100
-     - 100.3
-     - 90.7
-     - 111.4
-   * - eisfir_ladder
-     - switch leakage into vg (LSB, code dependent, input independent)
-     -
-     - 0.05
-     - 0.24
-     - 3.6
-   * - eisfir_bootsw
-     - on resistance over vcm +/- 0.3 V (ohm)
-     - 2000
-     - 501
-     - 1212
-     - 357
-   * - eisfir_bootsw
-     - largest device voltage (V)
-     - vdd + 0.1
-     - 1.289
-     - 1.247 (unmet)
-     - 1.398
-   * - eisfir_bank
-     - read ratio
-     - 0.95
-     - 0.948
-     - 0.947
-     - 0.948
-   * - eisfir_bank
-     - hold droop in 1 us (%)
-     - 0.05
-     - 0.00005
-     - 0.00005
-     - 0.0009
    * - eisfir_ota
      - DC gain (dB)
      - 60
@@ -226,26 +165,32 @@ Each block has its own characterisation deck in ``benches/``. The figures below 
      - GBW into 1.2 pF (MHz)
      - 6
      - 10.6
-     - 9.5
+     - 9.48
      - 11.9
    * - eisfir_ota
      - supply current (uA)
      - 8
-     - 7.5
-     - 5.8
-     - 9.0
-   * - integrator loop
-     - unity-gain frequency, worst over codes and levels (MHz)
-     - 6
-     - 6.43
-     - 6.10
-     - 6.83
+     - 7.53
+     - 5.77
+     - 8.96
    * - integrator loop
      - phase margin, worst over codes and levels (deg)
      - 60
      - 71.2
      - 61.5
      - 69.2
+   * - integrator loop
+     - unity-gain frequency, worst (MHz)
+     - 6
+     - 6.43
+     - 6.10
+     - 6.83
+   * - integrator loop
+     - loop gain, worst (dB)
+     - 60
+     - 48.4
+     - 46.7
+     - 50.0
    * - eisfir_bias
      - start-up, worst of en and 1 us and 1 ms ramps (us)
      - 5
@@ -253,24 +198,159 @@ Each block has its own characterisation deck in ``benches/``. The figures below 
      - 1.38
      - 0.58
    * - eisfir_bias
-     - supply current with both amplifiers (uA)
+     - bias current (uA)
      - 4
      - 4.11
      - 3.24
      - 4.80
-   * - bias and both amplifiers
-     - power-down current at the corner's temperature (nA)
+   * - eisfir_bootsw
+     - on resistance over vcm +/- 0.3 V (ohm)
+     - 2000
+     - 541
+     - 1436
+     - 375
+   * - eisfir_bootsw
+     - largest device voltage (V)
+     - vdd + 0.1
+     - 1.290
+     - 1.238 (unmet)
+     - 1.395
+   * - eisfir_bootsw
+     - least top plate less vdda (V)
+     - 0
+     - -0.483 (unmet)
+     - -0.451 (unmet)
+     - -0.502 (unmet)
+   * - eisfir_bank
+     - read ratio
+     - 0.95
+     - 0.9475
+     - 0.9474
+     - 0.9475
+   * - eisfir_bank
+     - hold droop in 1 us (%)
+     - 0.05
+     - 0.00005
+     - 0
+     - 0.0009
+   * - eisfir_ladder, extracted
+     - INL (LSB)
+     - 0.5
+     - 0.0086
+     - 0.173
+     - 0.042
+   * - eisfir_ladder, extracted
+     - input resistance (kohm)
+     - 100
+     - 100.31
      -
-     - 0.69
-     - 0.07
-     - 32.0
+     -
 
-The bootstrapped switch's gate-discharge cascode sees 1.247 V for a moment at turn-off with its input at vcm + 0.3 V at slow_cold, against 1.18 V. This is listed in ``signoff/pending``. The budget of 10 nA a block in power-down applies at typical and 85 C, where the startup bench gives 6.5 nA for the bias and both amplifiers together (``--at temp=85``).
+The bootstrapped switch's largest device voltage exceeds its own target of vdd + 0.1 V at slow_cold, across the gate-discharge cascode at turn-off, and its boot capacitor's top plate falls about 0.5 V below vdda at turn-off at every corner, forward-biasing the PMOS wells on it. Both are listed in ``signoff/pending``. A redesigned switch held the top plate within 0.05 V of vdda but stopped the whole-macro runs at power-up at slow_cold, and it was withdrawn (failure note on the top plate of the bootstrapped switch).
+
+Ladder layout
+-------------
+
+.. image:: ladder_layout.png
+
+The ladder of one path is drawn by ``layout/eisfir_ladder.py`` (klayout.db with the kit's rppd PCell) and built into ``build/layout/eisfir_ladder.gds`` by ``make layout``. The picture is made from that GDS by ``make layout-picture``. The 25 units of 100 kohm lie in one row at 1.4 um pitch, each leg's two units mirrored about the centre with the series units between them and a dummy unit at each end, so every leg sees the same surroundings. The steering gates, their inverters and the series dummies are placed in rows above and below the array, legs alternating between the two sides. The layout note in ``doc/ladder_layout.rst`` gives the floorplan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``signoff run signoff/ladder.toml`` in the working tree, layout as committed)
+     - Value
+   * - DRC errors (kit's KLayout deck)
+     - 0
+   * - LVS (Magic and Netgen)
+     - match, 107 devices and 13 ports
+   * - area
+     - 35,641 um2 (131.5 um by 271.0 um)
+   * - extracted wiring capacitance (``wiring_fF``)
+     - 1,242.5 fF
+   * - planted fault (unit 7b left out of the array)
+     - caught by LVS
+
+The transistor rows, not the resistor array, set the width (124 um against the array's 37 um). About 600 fF of the wiring capacitance sits on the floating rppd body nodes that Magic extracts and that touch no device, and vg carries 113 fF, of which 42 fF is to the dump node. The extracted ladder's linearity is in the block figures above and, over mismatch, below.
+
+Crossed corners
+---------------
+
+Besides the three corners of sign-off, the amplifier, the integrator loop, the bias start-up and the ladder's schematic were run once at the six crossings that the specification's ranges allow (ss and ff each at the other end of supply or temperature, and the resistor and capacitor corners against the MOS corners), by ``make crossings`` outside CI. The design note on crossed corners and mismatch (``doc/crossings.rst``) has every figure. No block stopped working and no crossing missed the stability or startup row. The integrator loop's unity-gain frequency misses the amplifier's 6 MHz target at two crossings with the rppd and cap_cmim corners at wcs (4.77 MHz at ss, 1.08 V, -40 C with res and cap wcs, and 5.83 MHz at ff, 1.08 V, 85 C), because the loop bandwidth follows 1/(R C) of the channel by design. The vg compression that the target guards stays within slow_cold's there, and the miss is listed in ``signoff/pending``. The loop gain is 43.6 to 52.8 dB over the corners and crossings, lowest at ss, 1.08 V, 85 C (finding 34 of the design review). The bootstrapped switch and the bank were not run at the crossings with the switch that the macro now holds.
+
+Mismatch
+--------
+
+Mismatch runs use signoff's fixed seeds 1 to 6 at typical. The amplifier, loop and start-up figures below are from ``signoff sim --samples 6`` runs on the schematic with the first switch (design note on crossed corners and mismatch). The extracted ladder over the same seeds spans 0.046 to 0.300 LSB of INL (``signoff sim signoff/ladder.toml ladder --samples 6``), the first three seeds given in the table. Every unit of the ladder, the input pairs, the mirrors and the bias core is a separate instance, because copies made with m share one mismatch draw. The rows stability_mismatch, startup_mismatch (``signoff/eisfir.toml``) and linearity_mismatch (``signoff/ladder.toml``, extracted ladder) hold the stability, startup and linearity limits over these samples in CI, and ota_offset prints the amplifier's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - amplifier offset (mV)
+     - -0.741
+     - -0.010
+     - 1.036
+     - 0.747
+     - 1.195
+     - -1.438
+   * - loop phase margin (deg)
+     - 72.1
+     - 70.3
+     - 70.4
+     - 72.8
+     - 69.0
+     - 69.6
+   * - start-up (us)
+     - 0.748
+     - 0.771
+     - 0.795
+     - 0.782
+     - 0.787
+     - 0.813
+   * - ladder INL, extracted (LSB)
+     - 0.300
+     - 0.147
+     - 0.046
+     - see note
+     - see note
+     - see note
+
+The integrator holds vg at vcm plus the amplifier's offset while the ladder's dump legs stay at vcm, so the offset drives a current through the ladder's output conductance at vg that is integrated with the signal. Each bank starts its window with no charge, so the offset becomes a fixed charge, the offset times the window's integrated output conductance. The code sequence is the same in both banks of a path, so both banks of a path carry the same offset, and the two paths differ by the difference of their amplifiers' offsets. A nodal calculation of the ideal ladder with the committed window, the 100 kohm source and the other path's 100 kohm at vin (a calculation, not a transistor run) gives about 5.3 mV of source EMF per mV of offset, of opposite sign, about -8 mV at out with the typical gain. The largest offset of the six samples would move the held sample by about 11 mV, or 5% of the +/- 0.2 V output range. The common part of the two paths' offsets is an untrimmed DC offset of the sample stream. Their difference alternates with the samples and lies at 50 kHz, outside the 10 kHz band. The stopband bench subtracts each bank's zero-input sample, so the offset does not enter its figures.
+
+Recorded runs
+-------------
+
+Four recorded runs are built as make targets outside CI, on the same netlists as CI (extracted ladder, schematic blocks), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``):
+
+- ``make recorded-skew``: the image bench's stimulus replayed with every other control bit 2 ns late, once with the even bits of the control bus late and once with the odd ones, so that each bank swap and each out reset against a read sees overlapping controls in one of the two runs.
+- ``make recorded-vddd``: power and function at typical with vddd 60 mV below vdda.
+- ``make recorded-overload``: the image bench's schedule with the input held at 150% of full scale for the first four windows, then stepped to -80%, against the same run at 80%. It prints the compression of the overloaded samples and the error of the first four samples after the step, the recovery within one window.
+- ``make recorded-slow-hot``: the function run at ss, 1.08 V and 85 C, the crossing with the least loop gain.
+
+None of them has been run on the circuit described here. Partial runs were made with bootstrapped switches that were later replaced, and their figures are not given. They are listed in ``signoff/pending``.
+
+Virtual ground and the stopband at 1.5 MHz
+------------------------------------------
+
+The design note on the virtual ground and the stopband at 1.5 MHz (``doc/stopband_mechanism.rst``) gives the probe runs made by ``make probes``, on the schematic with the first bootstrapped switch and the ladder's estimated wire loads, before the ladder was drawn. In short:
+
+- At slow_cold path A's vg jumps by +45 and -22 mV at each code change and settles to 1 mV in 60 to 69 ns, and moves by 38 to 126 mV at the closing bank swap, where the code is 0. vin kicks by up to 1.8 mV. The settling moves 0.04% of a window's charge as an offset and under 0.01% as a gain, so the model need not carry it.
+- The static vg at full code, 0.46 mV, is the loop's finite bandwidth. It takes 2.0% of the window's charge as a code-dependent gain error, which the model must carry per code.
+- The 6 to 8 dB lost at 1.5 MHz against the ideal staircase is the ladder's own RC lag. Each bit's current trails the next higher bit's by about 9.4 ns (10.9 ns at fast_hot), set mostly by the 35 fF on each side of the series dummies. The ladder alone gives 52.0 dB at typical and 51.0 dB at fast_hot. Switch edges (-87 dB), the vin kick (-77 dB) and the amplifier and bank (-65 dB) add little. The model must carry each bit's complex current from an AC run of the ladder as drawn.
+
+The stopband rows above are on the extracted ladder. In a run at typical with the extracted ladder and the schematic of every other block (``signoff sim``, with the first bootstrapped switch, before its well switch, and with bank 0's zero-input reference averaged over its first and last windows), the tones gave 49.67, 61.75 and 52.73 dB at 100 kHz, 300 kHz and 1.5 MHz against 49.0, 59.0 and 52.4 dB on the schematic ladder with its estimated wire loads, so the drawn ladder's wiring adds no loss that the stopband row can see.
 
 Simulation cost
 ---------------
 
-Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds a 5 MHz clock and the time points a clock (``eisfir/runtime.py`` reads them from ngspice's ``rusage``). The figures below are from the same sign-off run, one ngspice thread a run with eight runs side by side on eight cores, so a run alone is somewhat faster. The macro holds about 600 PSP transistors. Live runs have the sequencer in d_cosim with Icarus behind adc and dac bridges; replayed runs drive the same control nodes from PWL sources recorded by Icarus from the same RTL at build time.
+Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds a 5 MHz clock and the time points a clock (``eisfir/runtime.py`` reads them from ngspice's ``rusage``). The figures below are from of commit f5627ef on this machine (started 06:51 UTC on 2026-12-20), with one ngspice thread a run and up to eight runs side by side on eight cores. The macro holds about 620 PSP transistors.
 
 .. list-table::
    :header-rows: 1
@@ -281,48 +361,42 @@ Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds
      - typical: CPU (s), s a clock, points a clock
      - slow_cold
      - fast_hot
-   * - function
-     - live
-     - 224
-     - 1256, 1.12, 88
-     - 1320, 1.18, 89
-     - stops at 32.5 us
-   * - wakeup
-     - live
-     - 236
-     - 1258, 1.07, 87
-     - 1265, 1.07, 85
-     - 1360, 1.15, 90
    * - stopband
      - replayed
      - 234
-     - 1140, 0.97, 88
-     - 1107, 0.95, 86
-     - 1249, 1.07, 94
-   * - image (each of 6 samples)
+     - 2620, 2.24, 65.7
+     - 2533, 2.17, 66.7
+     - running
+   * - image (each of samples 1 to 5)
      - replayed
      - 114
-     - 575, 1.01, 89
+     - 1187 to 1207, 2.08 to 2.12, 66.6 to 68.3
      -
      -
    * - power
      - replayed
      - 52.4
-     - 217, 0.83, 79
+     - 506, 1.93, 56.5
      -
      -
    * - powerdown (85 C)
      - replayed
      - 30
-     - 81, 0.54, 28
+     - 13, 0.09, 3.0
      -
      -
 
-Live and replayed runs cost about the same, 0.95 to 1.18 s a clock and 85 to 94 points a clock while both paths run, because the analog blocks set the time points once ngspice's cut of trtol to 1 for XSPICE devices is undone (``xtrtol = 7`` in the live drive). In a 14 us trial of the live deck, trtol at 1 took 43% more points (4821 against 3378), and the KLU solver and a 100 ns maximum step each shortened the run. The whole of CI, sign-off included, took 41 minutes on eight cores, within the two hours that CI allows. Its longest runs are the live function and wakeup runs, at 21 to 23 minutes of CPU each.
+That CI run had not finished when this was written, so its total is not given here. ``.ci/run`` prints its wall time and the CPU of every process it ran (the kernel's rusage of its children). From the runs above, about 1.9 to 2.2 s of CPU a clock with eight runs side by side, the whole-macro runs alone come to about 13,300 clocks and 28,000 s of CPU, over the 12,000 s that CI is held to and more than a machine with two cores can finish within CI's 120 minutes. The overrun is listed in ``signoff/pending``. The longest runs are the live function and wakeup runs.
+
+Two levers were taken and one was tried and withdrawn:
+
+- The replayed benches no longer carry a clock source, which reached no analog input but added four breakpoints a clock. In the power deck at typical (schematic ladder, first switch, reltol 1e-4, run side by side on a loaded machine) this took the time points a clock from 78.8 to 55.8 and the CPU from 554.6 to 449.3 s, for 23.493 against 23.491 uW.
+- The wakeup record ends each wake once path A's and path B's bank 0 have each been read twice (170 us in place of 236 us), which the row's final values need.
+- A transient tolerance of reltol 1e-3 took the same power deck to 29.5 points a clock and 268 s (23.489 uW). A clean-clone CI run at 1e-3 with a redesigned bootstrapped switch, later withdrawn, stopped the stopband, function and wakeup runs at slow_cold during the supply ramp, and the image run of sample 1 and the stopband run at typical later on, each with a 1.25e-19 s timestep at vcm. Stopband, function and image have not been compared at both settings with the present switch, so the tolerance stays at 1e-4 in every bench and at every corner.
 
 Window response
 ---------------
 
 .. image:: window_response.png
 
-The curve is the committed 8-bit window table as an ideal 5 MHz staircase, which is neither the transistor circuit nor the model. The points are the stopband bench's tones on the schematic, each from one window in sine and cosine phase less that bank's zero-input sample. The plot is generated by ``make plots`` (``eisfir/plots.py``) from the post logs of the whole sign-off run that gave the figures above.
+The curve is the committed 8-bit window table as an ideal 5 MHz staircase, which is neither the transistor circuit nor the model. The points are the stopband bench's tones, each from one window in sine and cosine phase less that bank's zero-input sample. The plot is generated by ``make plots`` (``eisfir/plots.py``) from the post logs of the sign-off run of the last landed design (first switch, schematic ladder, bank 0 reference averaged over two windows); it has not been remade for this design.

@@ -170,8 +170,8 @@ The landed schematic macro was reviewed a second time from its netlists, benches
    * - 29
      - The function run at fast_hot stopped at 32.5 us with a 1e-19 s timestep at a bank reset.
      - serious
-     - Not mended. The switch redesigned for finding 33 passed the failing edge but stopped the whole-macro runs at power-up at slow_cold and was withdrawn. Simulator tolerances are the same in every bench and at every corner.
-     - function at every corner (open at fast_hot, listed in ``signoff/pending``)
+     - The bootstrapped switch's PMOS wells moved from its top plate to the higher of the top plate and vdda, so its fall forward-biases no junction. Short runs at fast_hot pass the failing edge. A redesign of the whole switch was tried first and withdrawn. Simulator tolerances are the same in every bench and at every corner.
+     - function at every corner
    * - 30
      - vg jumps at each code change and at a bank swap, and whether this is a gain error or an offset was not shown.
      - minor
@@ -190,7 +190,7 @@ The landed schematic macro was reviewed a second time from its netlists, benches
    * - 33
      - At fast_hot the read switch's boot capacitor top plate fell 0.51 V below vdda at turn-off, forward-biasing the PMOS wells on it.
      - serious
-     - Not mended. A redesign that opened the lift before the gate discharged and grounded the bottom plate last held the top plate within 0.05 V of vdda at turn-off, but it stopped the whole-macro runs at power-up at slow_cold and was withdrawn. The bootsw bench prints the top plate margin (listed in ``signoff/pending``).
+     - The fall itself is not mended: a redesign that held the top plate within 0.05 V of vdda stopped the whole-macro runs at power-up at slow_cold and was withdrawn. The wells on the top plate now sit on the higher of the top plate and vdda, so the fall forward-biases no junction. The bootsw bench prints the top plate margin (listed in ``signoff/pending``).
      - bootsw at every corner (``top_margin_v``); function at fast_hot
    * - 34
      - The integrator loop's gain is 43.6 to 50 dB, not the 60 dB planned, so the integrator leaks at the ends of the swing.

@@ -26,22 +26,20 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the whole sign-off run that CI makes (`signoff run signoff/eisfir.toml`, its `spec/table.md`), on the schematic with estimated wire loads at the three corners of the specification. No figure is from an extracted layout or from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure and the block figures. The run ended in SIGNOFF OPEN, which is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
+The figures below are from the clean-clone CI run of commit f5627ef on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. No figure is from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure, the block figures, the ladder's layout, the crossed corners, mismatch and the simulation cost. The run ended in SIGNOFF OPEN where it had finished when this was written, which is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | 67.0 dB | typical | met, schematic |
-| function: the same at every corner | 40 dB min | 67.0 dB (typical), 68.7 dB (slow_cold) | fast_hot | not measured: the live run stops at 32.5 us with a timestep failure (pending) |
-| stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.9 dB | slow_cold | met, schematic (the ladder is not drawn yet) |
-| image: interleaving image over 6 mismatch samples | 35 dB min | 60.3 dB | typical, sample 1 | met, schematic |
-| active_power | 40 uW max | 23.5 uW | typical | met, schematic |
-| powerdown at 85 C | 200 nA max | 70.0 nA | typical | met, schematic |
-| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met, schematic |
-| stability: integrator loop phase margin | 60 deg min | 61.5 deg | slow_cold | met, schematic |
-| startup: bias from en and from 1 us and 1 ms ramps | 5 us max | 1.38 us | slow_cold | met, schematic |
+| function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | | | not finished in that run when this was written; 40 us and 60 us runs at fast_hot passed the edge where the first switch stopped |
+| stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.97 dB | typical | met at typical and slow_cold, extracted ladder; fast_hot not finished when this was written |
+| image: interleaving image over 6 mismatch samples | 35 dB min | 59.79 dB | typical, sample 1 | samples 1 to 5 met; sample 6 stops at 1.30 us with a timestep failure (pending) |
+| active_power | 40 uW max | 23.60 uW | typical | met, extracted ladder |
+| powerdown at 85 C | 200 nA max | 70.0 nA | typical | met |
+| wakeup at +80% and -80% of full scale | 40 us max | | | not finished when this was written |
+| stability, startup, their mismatch rows | 60 deg min, 5 us max | 61.5 deg, 1.38 us | slow_cold | met in earlier runs of the same blocks |
+| linearity of the drawn ladder, and over mismatch | 0.5 LSB max | 0.173 LSB, 0.300 LSB | slow_cold, sample 1 | met, extracted; DRC clean, LVS match |
 | stopband_model, its 45 dB stretch, agreement | 40 dB min, 45 dB, 3 dB max | | | not built (pending) |
 | logic_bench, logic_checks, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built (pending) |
-
 
 ## Running
 
