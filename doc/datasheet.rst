@@ -93,7 +93,7 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      - 35 min
      - 48.97
      - 49.26
-     - running
+     - 48.78
    * - wakeup: en to the first sample within 0.5% (us)
      - 40 max
      - running
@@ -115,7 +115,7 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      -
      -
 
-The function and wakeup runs and the stopband run at fast_hot of that CI run had not finished when this table was written, and their figures are in that run's ``spec/table.md``. Two short runs of the function deck at fast_hot with the present switch (``signoff sim``, records of 40 us and 60 us) passed the bank reset at 32.5 us where the first switch stopped the run. The image run of mismatch sample 6 stops at 1.30 us with a 1.25e-19 s timestep at vcm, where WAKE closes the four bank resets and the out reset at once. It is listed in ``signoff/pending``. The five other samples give 59.79, 66.77, 66.53, 67.25 and 62.26 dB, with path-and-bank gains of 1.5545 to 1.5588.
+The function and wakeup runs of that CI run had not finished when this table was written, and their figures are in that run's ``spec/table.md``. Two short runs of the function deck at fast_hot with the present switch (``signoff sim``, records of 40 us and 60 us) passed the bank reset at 32.5 us where the first switch stopped the run. The image run of mismatch sample 6 stops at 1.30 us with a 1.25e-19 s timestep at vcm, where WAKE closes the four bank resets and the out reset at once. It is listed in ``signoff/pending``. The five other samples give 59.79, 66.77, 66.53, 67.25 and 62.26 dB, with path-and-bank gains of 1.5545 to 1.5588.
 
 Stopband per tone, each from one window in sine and cosine phase less that bank's zero-input sample, against a full-scale 10 kHz tone:
 
@@ -129,15 +129,15 @@ Stopband per tone, each from one window in sine and cosine phase less that bank'
    * - 100 kHz (dB)
      - 48.97
      - 49.26
-     - running
+     - 48.78
    * - 300 kHz (dB)
      - 59.13
      - 59.91
-     - running
+     - 59.98
    * - 1.5 MHz (dB)
      - 51.25
      - 54.82
-     - running
+     - 50.38
 
 The zero-input reference of path A's bank 0 is taken from the last window of the stopband run alone. The first window after the wake has no code change at its start, and its offset differs from the later windows' by 0.15 mV at typical and 0.09 mV at fast_hot in the probe runs described below, which biased the figure when the two were averaged.
 
@@ -366,7 +366,7 @@ Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds
      - 234
      - 2620, 2.24, 65.7
      - 2533, 2.17, 66.7
-     - running
+     - 2708, 2.32, 68.2
    * - image (each of samples 1 to 5)
      - replayed
      - 114

@@ -31,7 +31,7 @@ The figures below are from the clean-clone CI run of commit f5627ef on this mach
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | | | not finished in that run when this was written; 40 us and 60 us runs at fast_hot passed the edge where the first switch stopped |
-| stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.97 dB | typical | met at typical and slow_cold, extracted ladder; fast_hot not finished when this was written |
+| stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.78 dB | fast_hot | met at every corner, extracted ladder |
 | image: interleaving image over 6 mismatch samples | 35 dB min | 59.79 dB | typical, sample 1 | samples 1 to 5 met; sample 6 stops at 1.30 us with a timestep failure (pending) |
 | active_power | 40 uW max | 23.60 uW | typical | met, extracted ladder |
 | powerdown at 85 C | 200 nA max | 70.0 nA | typical | met |
