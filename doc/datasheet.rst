@@ -98,12 +98,12 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      - 40 max
      - 31.75
      - 31.75
-     - running
+     - 31.75
    * - wakeup: first sample's error as a share of the 0.5% bound, first and second wake
      -
      - 0.089, 0.097
      - 0.072, 0.037
-     - running
+     - 0.123, 0.302
    * - image: worst of 6 mismatch samples (dB)
      - 35 min
      - 59.79 over samples 1 to 5; sample 6 stopped at 1.30 us
@@ -120,7 +120,7 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      -
      -
 
-The function runs and the wakeup run at fast_hot of that CI run had not finished when this table was written, and their figures are in that run's ``spec/table.md``. Two short runs of the function deck at fast_hot with the present switch (``signoff sim``, records of 40 us and 60 us) ran through without a timestep failure, past the bank reset at 32.5 us where the first switch stopped the run. The image run of mismatch sample 6 stops at 1.30 us with a 1.25e-19 s timestep at vcm, where WAKE closes the four bank resets and the out reset at once. It is listed in ``signoff/pending``. The five other samples give 59.79, 66.77, 66.53, 67.25 and 62.26 dB, with path-and-bank gains of 1.5545 to 1.5588.
+The function runs of that CI run had not finished when this table was written (at 47, 39 and 27 minutes of CPU at typical, slow_cold and fast_hot, with no timestep failure), and their figures are in that run's ``spec/table.md``. Two short runs of the function deck at fast_hot with the present switch (``signoff sim``, records of 40 us and 60 us) ran through without a timestep failure, past the bank reset at 32.5 us where the first switch stopped the run. The image run of mismatch sample 6 stops at 1.30 us with a 1.25e-19 s timestep at vcm, where WAKE closes the four bank resets and the out reset at once. It is listed in ``signoff/pending``. The five other samples give 59.79, 66.77, 66.53, 67.25 and 62.26 dB, with path-and-bank gains of 1.5545 to 1.5588.
 
 Stopband per tone, each from one window in sine and cosine phase less that bank's zero-input sample, against a full-scale 10 kHz tone:
 
@@ -377,7 +377,7 @@ Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds
      - 170
      - 2438, 2.87, 84.5
      - 2329, 2.74, 81.3
-     - running
+     - 2508, 2.95, 88.5
    * - image (each of samples 1 to 5)
      - replayed
      - 114
