@@ -1,7 +1,7 @@
 Crossed corners and mismatch
 ============================
 
-The specification's corners pair the slow MOS corner with the lowest supply, -40 C and the resistor and capacitor corners of highest gain, and the fast MOS corner with the highest supply, 85 C and the corners of lowest gain. A part can also see any other combination that the specification's ranges allow (1.08 to 1.32 V, -40 to 85 C, and the resistor and capacitor corners independent of the MOS corner). The amplifier, the integrator loop, the bias start-up and the ladder were therefore run once at each of the crossings below, besides the three corners of sign-off. Every figure in this section is from the schematic with estimated wire loads, not from an extracted layout or the model.
+The specification's corners pair the slow MOS corner with the lowest supply, -40 C and the resistor and capacitor corners of highest gain, and the fast MOS corner with the highest supply, 85 C and the corners of lowest gain. A part can also see any other combination that the specification's ranges allow (1.08 to 1.32 V, -40 to 85 C, and the resistor and capacitor corners independent of the MOS corner). The amplifier, the integrator loop, the bias start-up, the ladder, the bootstrapped switch and the bank were therefore run once at each of the crossings below, besides the three corners of sign-off. Every figure in this section is from the schematic with estimated wire loads, not from an extracted layout or the model.
 
 Crossings
 ---------
@@ -54,12 +54,12 @@ Crossings
 
 vddd follows vdd at every supply crossing, as at the corners, because the sequencer's supply comes from the same regulator. signoff accepts a corner parameter in ``--at``, so vddd is set by a second ``--at`` beside vdd. The resistor and capacitor crossings need corners that the specification's configuration does not hold, so they are kept in ``benches/crossings/crossings.toml``, which has no rows and is outside the folder that CI runs.
 
-``make crossings`` runs all four benches at the three corners and the six crossings (``signoff sim`` once per bench and case, three at a time on one core each) and collects the figures into ``build/crossings.txt``. It is not part of CI. The tables below are from that run.
+``make crossings`` runs all six benches at the three corners and the six crossings (``signoff sim`` once per bench and case, three at a time on one core each) and collects the figures into ``build/crossings.txt``. It is not part of CI. ``--bench`` and ``--case`` of ``benches/crossings/crossings.py`` restrict a run to some benches or cases. The amplifier, loop, start-up and ladder tables below are from a run of the first four benches. The switch and bank tables are from a later run of the bootsw and bank benches alone on the present switch (``python3 benches/crossings/crossings.py --bench bootsw --bench bank -j 2``).
 
 Results
 -------
 
-Targets are those of the blocks' design (amplifier DC gain 60 dB and GBW 6 MHz, loop phase margin 60 deg and unity-gain frequency 6 MHz, start-up under 5 us, ladder INL 0.5 LSB). The loop's phase margin and the start-up time are also the specification's stability and startup rows.
+Targets are those of the blocks' design (amplifier DC gain 60 dB and GBW 6 MHz, loop phase margin 60 deg and unity-gain frequency 6 MHz, start-up under 5 us, ladder INL 0.5 LSB, switch on-resistance 2000 ohm, largest device voltage vdd + 0.1 V and top plate at or above vdda, bank droop 0.05% in 1 us). The loop's phase margin and the start-up time are also the specification's stability and startup rows.
 
 .. list-table:: Amplifier alone (ota bench, open loop into 1.2 pF with dc closed through a large inductor)
    :header-rows: 1
@@ -357,10 +357,152 @@ The bias current follows the rppd corner, as a beta multiplier's should (2.65 uA
 
 These ladder figures come from the ladder's schematic with its estimated wire loads, run before the ladder was drawn. The extracted ladder's linearity at the three corners and over mismatch is given in the datasheet.
 
+.. list-table:: Bootstrapped switch (bootsw bench, present switch)
+   :header-rows: 1
+
+   * - Case
+     - On-resistance, worst (ohm)
+     - Largest device voltage (V)
+     - vdd + 0.1 V
+     - Least top plate less vdda (V)
+     - Turn-on (ns)
+     - Off leakage (pA)
+     - Result
+   * - typical
+     - 540.6
+     - 1.290
+     - 1.30
+     - -0.483
+     - 0.42
+     - -0.34
+     - top plate unmet
+   * - slow_cold
+     - 1436
+     - 1.238
+     - 1.18
+     - -0.451
+     - 0.45
+     - -0.30
+     - stress and top plate unmet
+   * - fast_hot
+     - 374.8
+     - 1.395
+     - 1.42
+     - -0.502
+     - 0.22
+     - 0.76
+     - top plate unmet
+   * - ss_low_hot
+     - 1116
+     - 1.195
+     - 1.18
+     - -0.434
+     - 0.71
+     - -0.36
+     - stress and top plate unmet
+   * - ff_low_hot
+     - 659.9
+     - 1.141
+     - 1.18
+     - -0.411
+     - 0.30
+     - 0.76
+     - top plate unmet
+   * - ff_high_cold
+     - 335.6
+     - 1.412
+     - 1.42
+     - -0.521
+     - 0.22
+     - -0.40
+     - top plate unmet
+   * - ss_high_cold
+     - 471.3
+     - 1.417
+     - 1.42
+     - -0.558
+     - 0.41
+     - -0.30
+     - top plate unmet
+   * - ss_rc_wcs
+     - 1152
+     - 1.291
+     - 1.18
+     - -0.448
+     - 0.81
+     - -0.30
+     - stress and top plate unmet
+   * - ff_rc_bcs
+     - 403.8
+     - 1.401
+     - 1.42
+     - -0.509
+     - 0.21
+     - 0.76
+     - top plate unmet
+
+The on-resistance is the worst of the inputs at vcm - 0.3 V, vcm and vcm + 0.3 V, and is highest at slow_cold (1436 ohm against 2000 ohm). The largest device voltage exceeds vdd + 0.1 V at slow_cold, ss_low_hot (by 15 mV) and ss_rc_wcs (by 111 mV), so the worst case of the switch's stress is a crossing and not a corner. It comes within 3 mV of its limit at ss_high_cold. The boot capacitor's top plate falls 0.41 to 0.56 V under vdda at turn-off at every case, deepest at ss_high_cold. The turn-on times are a few steps of the bench's 0.2 ns timestep, so they show only that the switch closes within a nanosecond. The off leakage is that of the switch held open across the full 0.6 V swing.
+
+.. list-table:: Bank (bank bench, present switch as the out reset)
+   :header-rows: 1
+
+   * - Case
+     - Read ratio
+     - Hold droop in 1 us (%)
+     - Offset at out (mV)
+     - Result
+   * - typical
+     - 0.9475
+     - 5e-05
+     - -0.518
+     - met
+   * - slow_cold
+     - 0.9474
+     - 0
+     - -0.525
+     - met
+   * - fast_hot
+     - 0.9475
+     - 0.0009
+     - -0.687
+     - met
+   * - ss_low_hot
+     - 0.9474
+     - 0.0005
+     - -0.501
+     - met
+   * - ff_low_hot
+     - 0.9475
+     - 0.0006
+     - -0.627
+     - met
+   * - ff_high_cold
+     - 0.9477
+     - 0.00015
+     - -0.549
+     - met
+   * - ss_high_cold
+     - 0.9474
+     - 5e-05
+     - -0.584
+     - met
+   * - ss_rc_wcs
+     - 0.9476
+     - 0
+     - -0.502
+     - met
+   * - ff_rc_bcs
+     - 0.9473
+     - 0.0011
+     - -0.746
+     - met
+
+The droop is at most 0.0011% (ff_rc_bcs), under the 0.05% target by a factor of more than 40. The read ratio moves by 0.0004 over the cases, because the bank and the ADC load are both cap_cmim and follow the same corner. The offset is the empty bank's read less vcm and is largest at the fast, hot cases (-0.75 mV at ff_rc_bcs).
+
 Misses
 ------
 
-No crossing misses the specification's stability or startup row, and every block works at every crossing. The integrator loop's unity-gain frequency misses its 6 MHz target at two cases with the cap_cmim and rppd corners at wcs, 5.83 MHz at ff_low_hot and 4.77 MHz at ss_rc_wcs. The bias current and so the amplifier's gm scale as 1/R of the rppd, and the Miller capacitor is cap_cmim, so the loop bandwidth follows 1/(R C) of the channel by design. What the 6 MHz protects is the vg compression of the ladder current, which goes as 1/(2 pi f R C) with the channel's own R and C. That figure is 1.31% at ss_rc_wcs and 1.06% at ff_low_hot, inside the 1.52% of slow_cold, where the loop meets 6 MHz.
+No crossing misses the specification's stability or startup row, and every block works at every crossing. The bootstrapped switch misses its stress target at ss_low_hot and ss_rc_wcs as well as at slow_cold, and its top-plate target at every case, as described under the switch's table above. The integrator loop's unity-gain frequency misses its 6 MHz target at two cases with the cap_cmim and rppd corners at wcs, 5.83 MHz at ff_low_hot and 4.77 MHz at ss_rc_wcs. The bias current and so the amplifier's gm scale as 1/R of the rppd, and the Miller capacitor is cap_cmim, so the loop bandwidth follows 1/(R C) of the channel by design. What the 6 MHz protects is the vg compression of the ladder current, which goes as 1/(2 pi f R C) with the channel's own R and C. That figure is 1.31% at ss_rc_wcs and 1.06% at ff_low_hot, inside the 1.52% of slow_cold, where the loop meets 6 MHz.
 
 The block was not changed. A trial with the Miller capacitor cut from 20 um to 17.8 um square (0.6 to 0.48 pF), run as the stability bench at slow_cold and at slow_cold_rc_wcs, raised ss_rc_wcs to only 5.37 MHz (61.4 deg) while slow_cold fell to 55.2 deg, under the stability row. Meeting 6 MHz at ss_rc_wcs therefore needs more amplifier current as well, which moves the active power and every whole-macro figure, and was not attempted. No crossing row was added to the configuration, because no block was mended at a crossing.
 
@@ -453,4 +595,4 @@ The rows stability_mismatch and startup_mismatch add twelve runs to CI. One stab
 Not run
 -------
 
-No whole-macro bench (function, stopband, wakeup, image, power) was run at a crossing, and the recorded function run at ss, 1.08 V and 85 C that finding 34 of the design review asks for has not been made. The bootstrapped switch and the bank of the macro were not run at the crossings: ``make crossings`` now includes their benches and the ladder's extracted netlist, but it has not been run since. The ladder's schematic was run over six samples by ``signoff sim``. The extracted ladder is held over the same six samples by the row linearity_mismatch of ``signoff/ladder.toml``.
+No whole-macro bench (function, stopband, wakeup, image, power) was run at a crossing, and the recorded function run at ss, 1.08 V and 85 C that finding 34 of the design review asks for has not been made. The amplifier, loop, start-up and ladder tables were not rerun with the present switch and the ladder's extracted netlist, which ``make crossings`` now uses. The ladder's schematic was run over six samples by ``signoff sim``. The extracted ladder is held over the same six samples by the row linearity_mismatch of ``signoff/ladder.toml``.
