@@ -504,7 +504,7 @@ Misses
 
 No crossing misses the specification's stability or startup row, and every block works at every crossing. The bootstrapped switch misses its stress target at ss_low_hot and ss_rc_wcs as well as at slow_cold, and its top-plate target at every case, as described under the switch's table above. The integrator loop's unity-gain frequency misses its 6 MHz target at two cases with the cap_cmim and rppd corners at wcs, 5.83 MHz at ff_low_hot and 4.77 MHz at ss_rc_wcs. The bias current and so the amplifier's gm scale as 1/R of the rppd, and the Miller capacitor is cap_cmim, so the loop bandwidth follows 1/(R C) of the channel by design. What the 6 MHz protects is the vg compression of the ladder current, which goes as 1/(2 pi f R C) with the channel's own R and C. That figure is 1.31% at ss_rc_wcs and 1.06% at ff_low_hot, inside the 1.52% of slow_cold, where the loop meets 6 MHz.
 
-The block was not changed. A trial with the Miller capacitor cut from 20 um to 17.8 um square (0.6 to 0.48 pF), run as the stability bench at slow_cold and at slow_cold_rc_wcs, raised ss_rc_wcs to only 5.37 MHz (61.4 deg) while slow_cold fell to 55.2 deg, under the stability row. Meeting 6 MHz at ss_rc_wcs therefore needs more amplifier current as well, which moves the active power and every whole-macro figure, and was not attempted. No crossing row was added to the configuration, because no block was mended at a crossing.
+The block was not changed. A trial with the Miller capacitor cut from 20 um to 17.8 um square (0.6 to 0.48 pF), run as the stability bench at slow_cold and at slow_cold_rc_wcs, raised ss_rc_wcs to only 5.37 MHz (61.4 deg) while slow_cold fell to 55.2 deg, under the stability row. Two further attempts raised the amplifier's tail and output current by a third and a half, the second with a shorter nulling resistor, and met 6 MHz at every case, but the first left 47.1 deg and the second 59.7 deg at fast_hot (failure note on the integrator loop bandwidth). No crossing row was added to the configuration, because no block was mended at a crossing.
 
 Mismatch
 --------
