@@ -11,7 +11,9 @@
 vdda vdda 0 pwl(0 0 50n 0 200n {vdd})
 
 * common mode from the chip's reference, decoupled on the bench
-vref vref 0 0.6
+* the reference runs from the same supply, so it comes up with vdda and never holds the
+* pmos drains at vcm forward-biased against unpowered wells
+vref vref 0 pwl(0 0 50n 0 200n 0.6)
 rref vref vcm 100
 cref vcm 0 10n
 

@@ -281,7 +281,7 @@ The transistor rows, not the resistor array, set the width (124 um against the a
 Crossed corners
 ---------------
 
-Besides the three corners of sign-off, the amplifier, the integrator loop, the bias start-up and the ladder's schematic were run once at the six crossings that the specification's ranges allow (ss and ff each at the other end of supply or temperature, and the resistor and capacitor corners against the MOS corners), by ``make crossings`` outside CI. The design note on crossed corners and mismatch (``doc/crossings.rst``) has every figure. No block stopped working and no crossing missed the stability or startup row. The integrator loop's unity-gain frequency misses the amplifier's 6 MHz target at two crossings with the rppd and cap_cmim corners at wcs (4.77 MHz at ss, 1.08 V, -40 C with res and cap wcs, and 5.83 MHz at ff, 1.08 V, 85 C), because the loop bandwidth follows 1/(R C) of the channel by design. The vg compression that the target guards stays within slow_cold's there, and the miss is listed in ``signoff/pending``. The loop gain is 43.6 to 52.8 dB over the corners and crossings, lowest at ss, 1.08 V, 85 C (finding 34 of the design review). The bootstrapped switch and the bank were not run at the crossings with the switch that the macro now holds.
+Besides the three corners of sign-off, the amplifier, the integrator loop, the bias start-up and the ladder's schematic were run once at the six crossings that the specification's ranges allow (ss and ff each at the other end of supply or temperature, and the resistor and capacitor corners against the MOS corners), by ``make crossings`` outside CI. The design note on crossed corners and mismatch (``doc/crossings.rst``) has every figure. No block stopped working and no crossing missed the stability or startup row. The integrator loop's unity-gain frequency misses the amplifier's 6 MHz target at two crossings with the rppd and cap_cmim corners at wcs (4.77 MHz at ss, 1.08 V, -40 C with res and cap wcs, and 5.83 MHz at ff, 1.08 V, 85 C), because the loop bandwidth follows 1/(R C) of the channel by design. The vg compression that the target guards stays within slow_cold's there, and the miss is listed in ``signoff/pending``. The loop gain is 43.6 to 52.8 dB over the corners and crossings, lowest at ss, 1.08 V, 85 C (finding 34 of the design review). Two further amplifier attempts with a third and a half more tail and output current met 6 MHz at every case but left 47.1 and 59.7 deg at fast_hot, so the block is unchanged and the miss carries three recorded attempts. The bootstrapped switch and the bank with the present switch were run at the corners and crossings as well. The bank meets its read ratio and droop targets everywhere. The switch's on-resistance stays under 2 kohm everywhere, its top plate falls 0.41 to 0.56 V below vdda at turn-off in every case, and its stress exceeds vdd + 0.1 V at slow_cold and at the crossings ss, 1.08 V, 85 C (1.195 V) and ss, 1.08 V, -40 C with res and cap wcs (1.291 V).
 
 Mismatch
 --------
