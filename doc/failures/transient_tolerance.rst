@@ -1,0 +1,54 @@
+Transient tolerance and the simulation budget
+=============================================
+
+CI is held to 12,000 s of CPU. At reltol 1e-4 with gear integration the whole-macro runs take 56 to 85 time points and 1.8 to 2.9 s of CPU a 5 MHz clock, and sign-off simulates about 13,000 clocks, so CI needs more than twice its budget. The only lever large enough is a looser transient tolerance, which was tried three times. Every trial ran the present circuit (schematic blocks, extracted ladder) through ``signoff run signoff/eisfir.toml`` or ``signoff sim`` with only the ``[spice]`` options changed, on this machine with six to twelve runs side by side.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - power at typical (CPU s a clock, points a clock, uW)
+     - Runs that stopped with a 1.25e-19 s timestep
+   * - reltol 1e-4, gear (sign-off setting), common mode at 0.6 V from the start
+     - 1.82, 56.5, 23.599
+     - image sample 6 at 1.30 us (clean-clone CI run of the previous commit)
+   * - reltol 1e-3, gear, with a redesigned switch that was later withdrawn (earlier clean-clone CI run)
+     - 1.02, 29.5, 23.489 (separate trial with the first switch and the ladder's schematic)
+     - stopband, function and wakeup at slow_cold during the supply ramp, image sample 1 and stopband at typical later on
+   * - reltol 1e-3, trapezoidal
+     - 0.60, 19.8, 23.660
+     - stopband at typical (42.5 us) and at slow_cold (3.17 us), before the image runs had finished
+   * - reltol 1e-3, gear
+     - 0.81, 26.2, 23.599
+     - stopband at slow_cold at 0.128 us, during the supply ramp, and image sample 4 at 1.30 us
+   * - reltol 1e-3, gear, common mode rising with the supply
+     - not run
+     - image sample 1 at 42.5 us and sample 2 at 2.24 us, within the first ten minutes
+
+Except in the last row the common mode stood at 0.6 V from the start. The trapezoidal run at slow_cold rang before it stopped. From 2.9 us on, the saved gate of every reset switch alternated between -2.4 mV and +2.4 mV from one time point to the next, and the amplifier outputs jumped by 0.1 to 0.24 V a step. Its power figure is 0.26% above the gear figures, which agree with each other to 1 nW.
+
+No looser setting ran every bench, so sign-off stays at reltol 1e-4 with gear and CI stays over its budget. The comparison of stopband, function and image at both tolerances was not made, because no looser tolerance got that far.
+
+Two smaller levers were tried and dropped:
+
+- A digital clock from an XSPICE d_osc in place of the analog clock and its adc bridge, in a 30 us copy of the function deck at typical (reltol 1e-4). It took 25 time points a clock in place of 58, but 548 s of CPU against 426 s, because each clock event cost more Newton iterations.
+- A shunt capacitance on every node (the ngspice option cshunt, 1 fF) did not keep the trapezoidal stopband run at slow_cold going. It stopped at 0.124 us.
+
+The wake-up record was shortened from 170 us to 150 us, since each wake needs only its first sample and the second read of that bank. That removes 300 clocks from CI, about 2%.
+
+The stop at the wake edge
+-------------------------
+
+Image sample 6 at reltol 1e-4 stops at 1.3028 us. At that instant the four bank resets, the out reset and pd change at the WAKE edge, and the failing step comes 0.3 ns into the 1 ns edge of path B's bank 1 reset. It was reproduced from the run's own deck in 16 s and changed one thing at a time:
+
+- Delaying path B's bank 1 reset by 20 ns moved the stop 20 ns later. Delaying pd by 10 ns, advancing it by 10 ns, or delaying either path's other resets or the out reset did not move it.
+- abstol 10 pA, vntol 10 uV, chgtol 1 fC, itl4 50, the default sparse solver in place of KLU, reltol 1e-3, a 1 nF or no decoupling capacitor on vcm, and a 1 ohm reference resistance all stopped at the same instant. With vcm driven by an ideal source the run stopped there too, with the trouble reported at vin.
+- Leaving out the banks' read switches, their reset switches, or their oa-plate switches to vcm each let the run through the edge.
+- Connecting the bootstrapped switch's well switch to the switch's input inverter in place of vdda did not.
+
+At the last accepted time point no node had moved by more than 5 mV since the edge began. ngspice reports the first node in its order that failed the convergence test, which is vcm, and vin when vcm is a source, so the reported node does not name the cause. The device behind the stop was not found.
+
+With the common mode rising with the supply, as it does from the chip's own reference, the bank plates sit at 0.06 V (oa) and 0.30 V (vg) in power-down instead of 0.63 V and 0.65 V, and the same sample ran through the wake edge. Whether sample 6 then runs to the end at reltol 1e-4 is decided by the sign-off run, whose figures are in the datasheet.
