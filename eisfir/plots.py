@@ -35,7 +35,7 @@ def window_response(output, logs):
     for name, log in logs:
         points = tone_points(log)
         axes.plot([f for f, _ in points], [-value for _, value in points], next(markers), linestyle="none",
-                  label=f"transistors, schematic, {name}")
+                  label=f"transistors, extracted ladder, {name}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain against 10 kHz (dB)")
     axes.set_ylim(-90, 5)
