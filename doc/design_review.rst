@@ -165,7 +165,7 @@ The landed schematic macro was reviewed a second time from its netlists, benches
    * - 28
      - A clean-clone CI took 71 minutes on 8 cores and 22,900 s of CPU, too long for a machine with two cores.
      - serious
-     - Replays without a clock source, which carried no signal into the macro but cost about a fifth of a replayed run in breakpoints, and a wake-up record no longer than the row needs. A transient tolerance of 1e-3 stopped runs with the timestep failure of finding 29 and was withdrawn, so CI stays above its CPU budget (listed in ``signoff/pending``).
+     - Replays without a clock source, which carried no signal into the macro but cost about a fifth of a replayed run in breakpoints, and a wake-up record that ends at the first bank's second read. Trapezoidal integration at reltol 1e-3 and gear at reltol 1e-3 each stopped stopband or image runs with the timestep failure of finding 29 (failure note on the transient tolerance), so CI stays at reltol 1e-4 and above its CPU budget after three recorded attempts (listed in ``signoff/pending``).
      - CI's CPU seconds and duration, recorded in the datasheet with each bench's cost
    * - 29
      - The function run at fast_hot stopped at 32.5 us with a 1e-19 s timestep at a bank reset.
@@ -197,3 +197,8 @@ The landed schematic macro was reviewed a second time from its netlists, benches
      - minor
      - Not recovered. The stability bench prints the loop gain at every corner and crossing, and the function run at ss, 1.08 V and 85 C is recorded.
      - stability (``loop_gain_db``); recorded function run at ss, 1.08 V, 85 C
+   * - 35
+     - The bench held vcm at 0.6 V from time zero while vdda ramped from 0 V, so PMOS drains at vcm were forward-biased against unpowered wells and the bank plates were left at 0.63 to 0.65 V in power-down, a state the chip never sees because its reference runs from the same supply. Image sample 6 stopped at the wake edge in that state.
+     - minor
+     - The bench's reference rises with vdda. The plates now sit at 0.06 V (oa) and 0.30 V (vg) in power-down, and image sample 6 ran to the end in CI, although the device behind the stop was not found (failure note on the transient tolerance). The first wake after power-up then uses 39% to 59% of the 0.5% bound against 4% to 30% for the second wake.
+     - every whole-macro bench (``benches/macro.inc``); wakeup prints wake1_first_share

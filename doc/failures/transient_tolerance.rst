@@ -51,4 +51,6 @@ Image sample 6 at reltol 1e-4 stops at 1.3028 us. At that instant the four bank 
 
 At the last accepted time point no node had moved by more than 5 mV since the edge began. ngspice reports the first node in its order that failed the convergence test, which is vcm, and vin when vcm is a source, so the reported node does not name the cause. The device behind the stop was not found.
 
-With the common mode rising with the supply, as it does from the chip's own reference, the bank plates sit at 0.06 V (oa) and 0.30 V (vg) in power-down instead of 0.63 V and 0.65 V, and the same sample ran through the wake edge. Whether sample 6 then runs to the end at reltol 1e-4 is decided by the sign-off run, whose figures are in the datasheet.
+The same deck with gear integration of first order alone (maxord 1) also ran through the edge, but it was not run further or costed.
+
+With the common mode rising with the supply, as it does from the chip's own reference, the bank plates sit at 0.06 V (oa) and 0.30 V (vg) in power-down instead of 0.63 V and 0.65 V. Sample 6 then ran through the wake edge and to the end of its record in the clean-clone CI run at reltol 1e-4 (63.85 dB). That the common mode fixes the stop is not shown: the gear runs at reltol 1e-3 with the same change stopped elsewhere, and a recorded power run at reltol 1e-4 with vddd 60 mV low stopped at 41.7 us the same way. Runs of this macro can therefore still stop at an edge that a small change in the circuit or stimulus moves, and every such stop is written down where it happens.
