@@ -74,7 +74,7 @@ With en low the sequencer holds pd and every analog branch is open. When en rise
 Performance
 -----------
 
-The figures are from the clean-clone CI run of commit f5627ef on this machine (started 06:51 UTC on 2026-12-20) (``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml``, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. No figure is from the model, which is not built yet.
+The figures are from the clean-clone CI run of commit 4014b6b on this machine (started 11:33 UTC on 2026-12-20, SIGNOFF OPEN for the macro with every miss in ``signoff/pending``, SIGNOFF PASS for the ladder) (``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml``, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. No figure is from the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +86,13 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      - fast_hot
    * - function: SNDR of 10 kHz at 80% of full scale, 20 samples (dB)
      - 40 min
-     - running
-     - running
-     - running
+     - 57.60
+     - 58.54
+     - 58.59
    * - stopband: worst of 100 kHz, 300 kHz and 1.5 MHz below 10 kHz (dB)
      - 35 min
-     - 48.97
-     - 49.26
+     - 48.96
+     - 49.27
      - 48.78
    * - wakeup: en to the first sample within 0.5% (us)
      - 40 max
@@ -101,12 +101,12 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      - 31.75
    * - wakeup: first sample's error as a share of the 0.5% bound, first and second wake
      -
-     - 0.089, 0.097
-     - 0.072, 0.037
-     - 0.123, 0.302
+     - 0.586, 0.095
+     - 0.554, 0.036
+     - 0.393, 0.302
    * - image: worst of 6 mismatch samples (dB)
      - 35 min
-     - 59.79 over samples 1 to 5; sample 6 stopped at 1.30 us
+     - 59.81
      -
      -
    * - active power (uW)
@@ -120,7 +120,7 @@ The figures are from the clean-clone CI run of commit f5627ef on this machine (s
      -
      -
 
-The function runs of that CI run had not finished when this table was written (at 47, 39 and 27 minutes of CPU at typical, slow_cold and fast_hot, with no timestep failure), and their figures are in that run's ``spec/table.md``. Two short runs of the function deck at fast_hot with the present switch (``signoff sim``, records of 40 us and 60 us) ran through without a timestep failure, past the bank reset at 32.5 us where the first switch stopped the run. The image run of mismatch sample 6 stops at 1.30 us with a 1.25e-19 s timestep at vcm, where WAKE closes the four bank resets and the out reset at once. It is listed in ``signoff/pending``. The five other samples give 59.79, 66.77, 66.53, 67.25 and 62.26 dB, with path-and-bank gains of 1.5545 to 1.5588.
+The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is about 9 dB below the 67.0 dB that the first whole-macro run gave at typical with the first switch and the ladder's schematic. The residual against the fitted tone wanders by about 0.1 mV over the record, and the first two samples after the wake carry -0.44 and -0.30 mV at typical. Without the first sample the typical record gives 61.1 dB. The cause of the wander was not found. The six image samples give 59.81, 64.09, 64.73, 65.18, 62.27 and 63.85 dB, with path-and-bank gains of 1.5521 to 1.5588. Sample 6, which stopped at the wake edge in the previous CI run, ran through once the bench's common mode rose with the supply (failure note on the transient tolerance and the simulation budget). The first wake after power-up uses up to 59% of the 0.5% bound, against at most 30% for the second wake, because the bank plates start that wake from the power-up state (design review, finding 35).
 
 Stopband per tone, each from one window in sine and cosine phase less that bank's zero-input sample, against a full-scale 10 kHz tone:
 
@@ -132,16 +132,16 @@ Stopband per tone, each from one window in sine and cosine phase less that bank'
      - slow_cold
      - fast_hot
    * - 100 kHz (dB)
-     - 48.97
-     - 49.26
+     - 48.96
+     - 49.27
      - 48.78
    * - 300 kHz (dB)
-     - 59.13
-     - 59.91
-     - 59.98
+     - 59.11
+     - 59.96
+     - 59.97
    * - 1.5 MHz (dB)
      - 51.25
-     - 54.82
+     - 54.75
      - 50.38
 
 The zero-input reference of path A's bank 0 is taken from the last window of the stopband run alone. The first window after the wake has no code change at its start, and its offset differs from the later windows' by 0.15 mV at typical and 0.09 mV at fast_hot in the probe runs described below, which biased the figure when the two were averaged.
@@ -149,7 +149,7 @@ The zero-input reference of path A's bank 0 is taken from the last window of the
 Block figures
 -------------
 
-The block benches of that CI run had not run when this was written. The figures below are from ``signoff sim`` runs of the same benches at reltol 1e-4: the amplifier, loop and bias from the crossing runs (``make crossings``, with the ladder's schematic and the first switch for the loop), the bootstrapped switch and the bank on the present switch, and the ladder from ``signoff run signoff/ladder.toml`` on its extracted netlist. Targets are the blocks' own. In CI the rows ota_gbw, bootsw_ron and bank_droop hold the GBW, on-resistance and droop targets.
+The figures below are from the same CI run, on the schematic of each block except the ladder, which is its extracted netlist (``signoff run signoff/ladder.toml``). The integrator loop carries the extracted ladder and the present switch. Targets are the blocks' own. In CI the rows ota_gbw, bootsw_ron and bank_droop hold the GBW, on-resistance and droop targets.
 
 .. list-table::
    :header-rows: 1
@@ -181,15 +181,15 @@ The block benches of that CI run had not run when this was written. The figures 
    * - integrator loop
      - phase margin, worst over codes and levels (deg)
      - 60
-     - 71.2
-     - 61.5
-     - 69.2
+     - 69.9
+     - 60.2
+     - 70.2
    * - integrator loop
      - unity-gain frequency, worst (MHz)
      - 6
-     - 6.43
-     - 6.10
-     - 6.83
+     - 6.40
+     - 6.06
+     - 6.80
    * - integrator loop
      - loop gain, worst (dB)
      - 60
@@ -248,10 +248,10 @@ The block benches of that CI run had not run when this was written. The figures 
      - input resistance (kohm)
      - 100
      - 100.31
-     -
-     -
+     - 90.65
+     - 111.39
 
-The bootstrapped switch's largest device voltage exceeds its own target of vdd + 0.1 V at slow_cold, across the gate-discharge cascode at turn-off, and its boot capacitor's top plate falls about 0.5 V below vdda at turn-off at every corner, forward-biasing the PMOS wells on it. Both are listed in ``signoff/pending``. A redesigned switch held the top plate within 0.05 V of vdda but stopped the whole-macro runs at power-up at slow_cold, and it was withdrawn (failure note on the top plate of the bootstrapped switch).
+The bootstrapped switch's largest device voltage exceeds its own target of vdd + 0.1 V at slow_cold, across the gate-discharge cascode at turn-off, and its boot capacitor's top plate falls about 0.5 V below vdda at turn-off at every corner. The PMOS wells sit on the higher of the top plate and vdda, so the fall forward-biases no junction. Both are listed in ``signoff/pending``. A redesigned switch held the top plate within 0.05 V of vdda but stopped the whole-macro runs at power-up at slow_cold, and it was withdrawn (failure note on the top plate of the bootstrapped switch).
 
 Ladder layout
 -------------
@@ -286,7 +286,7 @@ Besides the three corners of sign-off, the amplifier, the integrator loop, the b
 Mismatch
 --------
 
-Mismatch runs use signoff's fixed seeds 1 to 6 at typical. The amplifier, loop and start-up figures below are from ``signoff sim --samples 6`` runs on the schematic with the first switch (design note on crossed corners and mismatch). The extracted ladder over the same seeds spans 0.046 to 0.300 LSB of INL (``signoff sim signoff/ladder.toml ladder --samples 6``), the first three seeds given in the table. Every unit of the ladder, the input pairs, the mirrors and the bias core is a separate instance, because copies made with m share one mismatch draw. The rows stability_mismatch, startup_mismatch (``signoff/eisfir.toml``) and linearity_mismatch (``signoff/ladder.toml``, extracted ladder) hold the stability, startup and linearity limits over these samples in CI, and ota_offset prints the amplifier's offset.
+Mismatch runs use signoff's fixed seeds 1 to 6 at typical. The figures below are from the CI run above, on the schematic blocks with the extracted ladder and the present switch. Every unit of the ladder, the input pairs, the mirrors and the bias core is a separate instance, because copies made with m share one mismatch draw. The rows stability_mismatch, startup_mismatch (``signoff/eisfir.toml``) and linearity_mismatch (``signoff/ladder.toml``, extracted ladder) hold the stability, startup and linearity limits over these samples in CI, and ota_offset prints the amplifier's offset.
 
 .. list-table::
    :header-rows: 1
@@ -306,12 +306,12 @@ Mismatch runs use signoff's fixed seeds 1 to 6 at typical. The amplifier, loop a
      - 1.195
      - -1.438
    * - loop phase margin (deg)
-     - 72.1
-     - 70.3
-     - 70.4
-     - 72.8
+     - 69.4
+     - 68.8
+     - 69.2
+     - 68.6
      - 69.0
-     - 69.6
+     - 69.1
    * - start-up (us)
      - 0.748
      - 0.771
@@ -323,23 +323,37 @@ Mismatch runs use signoff's fixed seeds 1 to 6 at typical. The amplifier, loop a
      - 0.300
      - 0.147
      - 0.046
-     - see note
-     - see note
-     - see note
+     - 0.073
+     - 0.075
+     - 0.133
 
 The integrator holds vg at vcm plus the amplifier's offset while the ladder's dump legs stay at vcm, so the offset drives a current through the ladder's output conductance at vg that is integrated with the signal. Each bank starts its window with no charge, so the offset becomes a fixed charge, the offset times the window's integrated output conductance. The code sequence is the same in both banks of a path, so both banks of a path carry the same offset, and the two paths differ by the difference of their amplifiers' offsets. A nodal calculation of the ideal ladder with the committed window, the 100 kohm source and the other path's 100 kohm at vin (a calculation, not a transistor run) gives about 5.3 mV of source EMF per mV of offset, of opposite sign, about -8 mV at out with the typical gain. The largest offset of the six samples would move the held sample by about 11 mV, or 5% of the +/- 0.2 V output range. The common part of the two paths' offsets is an untrimmed DC offset of the sample stream. Their difference alternates with the samples and lies at 50 kHz, outside the 10 kHz band. The stopband bench subtracts each bank's zero-input sample, so the offset does not enter its figures.
 
 Recorded runs
 -------------
 
-Four recorded runs are built as make targets outside CI, on the same netlists as CI (extracted ladder, schematic blocks), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``):
+Four recorded runs are make targets outside CI, on the same netlists and options as CI (extracted ladder, schematic blocks, reltol 1e-4), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``). Each was run once at typical on commit 4014b6b's circuit, while the CI run above was going.
 
-- ``make recorded-skew``: the image bench's stimulus replayed with every other control bit 2 ns late, once with the even bits of the control bus late and once with the odd ones, so that each bank swap and each out reset against a read sees overlapping controls in one of the two runs.
-- ``make recorded-vddd``: power and function at typical with vddd 60 mV below vdda.
-- ``make recorded-overload``: the image bench's schedule with the input held at 150% of full scale for the first four windows, then stepped to -80%, against the same run at 80%. It prints the compression of the overloaded samples and the error of the first four samples after the step, the recovery within one window.
-- ``make recorded-slow-hot``: the function run at ss, 1.08 V and 85 C, the crossing with the least loop gain.
+.. list-table::
+   :header-rows: 1
 
-None of them has been run on the circuit described here. Partial runs were made with bootstrapped switches that were later replaced, and their figures are not given. They are listed in ``signoff/pending``.
+   * - Run
+     - What it does
+     - Result
+   * - ``make recorded-overload``
+     - the image bench's schedule with the input held at 150% of full scale for four windows, then stepped to -80%, against the same run at 80%
+     - The four overloaded samples fall 32.9 to 33.4 mV (9.2%) short of 1.875 times the reference, so the channel compresses there. The four samples after the step lie within 0.020 mV (0.017%) of the reference, so the macro recovers within one window.
+   * - ``make recorded-skew``
+     - the image bench's stimulus with every other control bit 2 ns late, the odd bits in one run and the even bits in the other, against the unskewed reference
+     - With the odd bits late all nine samples moved by +0.33 to +0.44 mV, 0.22% of the swing at most in the four samples before the step, so the skew adds an offset of a few tenths of a millivolt. With the even bits late the first four samples moved by +0.35 to +0.50 mV, and the run then stopped at 71.5 us with a 1.25e-19 s timestep at vcm, so its last five samples are missing.
+   * - ``make recorded-vddd``
+     - power and function at typical with vddd 60 mV below vdda
+     - function gives 57.41 dB and a gain of 1.5082, against 57.60 dB and 1.5084 with vddd at vdda. The power run stopped at 41.7 us with a 1.25e-19 s timestep at vcm and gave no figure.
+   * - ``make recorded-slow-hot``
+     - function at ss, 1.08 V and 85 C, the crossing with the least loop gain (43.6 dB)
+     - 57.62 dB and a gain of 1.704, within the spread of the three corners (57.60 to 58.59 dB).
+
+The two runs that stopped are listed in ``signoff/pending``. The stops are the failure described in the note on the transient tolerance and the simulation budget, not a failure of the circuit's function that a waveform shows.
 
 Virtual ground and the stopband at 1.5 MHz
 ------------------------------------------
@@ -355,7 +369,9 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds a 5 MHz clock and the time points a clock (``eisfir/runtime.py`` reads them from ngspice's ``rusage``). The figures below are from of commit f5627ef on this machine (started 06:51 UTC on 2026-12-20), with one ngspice thread a run and up to eight runs side by side on eight cores. The macro holds about 620 PSP transistors.
+The clean-clone CI run above took 5,776 s of wall time and 28,033 s of CPU (27,945 s user and 88 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``times`` and from ``/usr/bin/time`` around it). It ran on this machine's eight cores with up to five recorded runs beside it, so its wall time is longer than it would be alone. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. The overrun is listed in ``signoff/pending`` with three recorded attempts (failure note on the transient tolerance and the simulation budget).
+
+Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores, and their sum over the CI run (31,100 s) is above the CI's CPU total. The macro holds about 620 PSP transistors.
 
 .. list-table::
    :header-rows: 1
@@ -363,47 +379,54 @@ Every whole-macro bench prints the CPU seconds of its transient, the CPU seconds
    * - Bench
      - Drive
      - Simulated time (us)
-     - typical: CPU (s), s a clock, points a clock
+     - typical: analysis s, s a clock, points a clock
      - slow_cold
      - fast_hot
+   * - function
+     - live
+     - 224
+     - 2744, 2.45, 88.0
+     - 2639, 2.36, 86.4
+     - 2865, 2.56, 93.1
    * - stopband
      - replayed
      - 234
-     - 2620, 2.24, 65.7
-     - 2533, 2.17, 66.7
-     - 2708, 2.32, 68.2
+     - 2720, 2.33, 65.8
+     - 2751, 2.35, 66.8
+     - 2831, 2.42, 68.3
    * - wakeup
      - live
-     - 170
-     - 2438, 2.87, 84.5
-     - 2329, 2.74, 81.3
-     - 2508, 2.95, 88.5
-   * - image (each of samples 1 to 5)
+     - 150
+     - 1653, 2.20, 83.6
+     - 1593, 2.12, 80.4
+     - 1732, 2.31, 87.4
+   * - image (each of 6 samples)
      - replayed
      - 114
-     - 1187 to 1207, 2.08 to 2.12, 66.6 to 68.3
+     - 1144 to 1616, 2.01 to 2.84, 66.7 to 68.4
      -
      -
    * - power
      - replayed
      - 52.4
-     - 506, 1.93, 56.5
+     - 436, 1.67, 56.8
      -
      -
    * - powerdown (85 C)
      - replayed
      - 30
-     - 13, 0.09, 3.0
+     - 8, 0.06, 2.8
      -
      -
 
-That CI run had not finished when this was written, so its total is not given here. ``.ci/run`` prints its wall time and the CPU of every process it ran (the kernel's rusage of its children). From the runs above, about 1.9 to 2.2 s of CPU a clock with eight runs side by side, the whole-macro runs alone come to about 13,300 clocks and 28,000 s of CPU, over the 12,000 s that CI is held to and more than a machine with two cores can finish within CI's 120 minutes. The overrun is listed in ``signoff/pending``. The longest runs are the live function and wakeup runs.
+The whole-macro runs come to about 12,900 clocks. The function runs are the longest single runs (44 to 48 minutes of analysis each), and the image bench, with six samples, costs the most in all. The CPU of the block benches, the ladder's checks, the planted faults and the tests was not measured apart from the total.
 
-Two levers were taken and one was tried and withdrawn:
+Levers taken and tried:
 
-- The replayed benches no longer carry a clock source, which reached no analog input but added four breakpoints a clock. In the power deck at typical (schematic ladder, first switch, reltol 1e-4, run side by side on a loaded machine) this took the time points a clock from 78.8 to 55.8 and the CPU from 554.6 to 449.3 s, for 23.493 against 23.491 uW.
-- The wakeup record ends each wake once path A's and path B's bank 0 have each been read twice (170 us in place of 236 us), which the row's final values need.
-- A transient tolerance of reltol 1e-3 took the same power deck to 29.5 points a clock and 268 s (23.489 uW). A clean-clone CI run at 1e-3 with a redesigned bootstrapped switch, later withdrawn, stopped the stopband, function and wakeup runs at slow_cold during the supply ramp, and the image run of sample 1 and the stopband run at typical later on, each with a 1.25e-19 s timestep at vcm. Stopband, function and image have not been compared at both settings with the present switch, so the tolerance stays at 1e-4 in every bench and at every corner.
+- The replayed benches carry no clock source, which reached no analog input but added four breakpoints a clock. In the power deck at typical this took the time points a clock from 78.8 to 55.8.
+- The wake-up record ends each wake once the bank of its first sample has been read twice, at 150 us in place of 170 us.
+- A looser transient tolerance was tried three times (trapezoidal integration at reltol 1e-3, and gear at reltol 1e-3 with and without the common mode rising with the supply). Each took the power deck to 20 to 26 time points a clock and 0.6 to 0.8 s a clock, and each stopped stopband or image runs with 1.25e-19 s timesteps. Stopband, function and image were therefore not compared at two tolerances, and every bench stays at reltol 1e-4 with gear.
+- A digital clock from an XSPICE oscillator in the live runs halved the time points of a short function run but cost 29% more CPU, and was dropped.
 
 Window response
 ---------------

@@ -20,7 +20,7 @@ def number(word):
 
 
 def figures(folder):
-    """CPU seconds of the transient, its time points and the clocks it covered, from a run folder."""
+    """Analysis seconds of the transient, its time points and the clocks it covered, from a run folder."""
     folder = pathlib.Path(folder)
     try:
         log = (folder / "run.log").read_text(errors="replace")
@@ -30,7 +30,8 @@ def figures(folder):
     seconds = re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
     points = re.findall(r"(?m)^Transient timepoints = (\d+)", log)
     stops = re.findall(r"(?im)^\.?tran\s+\S+\s+(\S+)", deck)
-    # batch mode prints the analysis time once more at exit, so the first one is the transient's
+    # batch mode prints the analysis time once more at exit, so the first one is the transient's.
+    # ngspice times the analysis by the clock on the wall, so it exceeds the cpu time when runs share cores
     if not seconds or len(points) != 1 or len(stops) != 1:
         raise RunLogError(f"{folder} holds {len(seconds)} analysis times, {len(points)} point counts and {len(stops)} transients, "
                           "one transient with its time and points expected")
@@ -43,8 +44,8 @@ def main(argv=None):
     parser.add_argument("folder")
     options = parser.parse_args(argv)
     seconds, points, clocks = figures(options.folder)
-    print(f"cpu_s = {seconds:.1f}")
-    print(f"cpu_per_clock_s = {seconds / clocks:.3f}")
+    print(f"analysis_s = {seconds:.1f}")
+    print(f"analysis_per_clock_s = {seconds / clocks:.3f}")
     print(f"points_per_clock = {points / clocks:.1f}")
     return 0
 

@@ -26,20 +26,22 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit f5627ef on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. No figure is from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure, the block figures, the ladder's layout, the crossed corners, mismatch and the simulation cost. The run ended in SIGNOFF OPEN where it had finished when this was written, which is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
+The figures below are from the clean-clone CI run of commit 4014b6b on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. No figure is from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs and the simulation cost. The macro's run ended in SIGNOFF OPEN and the ladder's in SIGNOFF PASS. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | | | not finished in that run when this was written; 40 us and 60 us runs at fast_hot passed the edge where the first switch stopped |
+| function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | 57.60 dB | typical | met at every corner (58.54 dB at slow_cold, 58.59 dB at fast_hot) |
 | stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.78 dB | fast_hot | met at every corner, extracted ladder |
-| image: interleaving image over 6 mismatch samples | 35 dB min | 59.79 dB | typical, sample 1 | samples 1 to 5 met; sample 6 stops at 1.30 us with a timestep failure (pending) |
-| active_power | 40 uW max | 23.60 uW | typical | met, extracted ladder |
+| image: interleaving image over 6 mismatch samples | 35 dB min | 59.81 dB | typical, sample 1 | met in every sample |
+| active_power | 40 uW max | 23.60 uW | typical | met |
 | powerdown at 85 C | 200 nA max | 70.0 nA | typical | met |
-| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met; the first sample uses at most 30% of the 0.5% bound (fast_hot, second wake) |
-| stability, startup, their mismatch rows | 60 deg min, 5 us max | 61.5 deg, 1.38 us | slow_cold | met in earlier runs of the same blocks |
+| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met; the first sample uses at most 59% of the 0.5% bound (typical, first wake after power-up) |
+| stability, startup, their mismatch rows | 60 deg min, 5 us max | 60.2 deg, 1.38 us | slow_cold | met |
 | linearity of the drawn ladder, and over mismatch | 0.5 LSB max | 0.173 LSB, 0.300 LSB | slow_cold, sample 1 | met, extracted; DRC clean, LVS match |
 | stopband_model, its 45 dB stretch, agreement | 40 dB min, 45 dB, 3 dB max | | | not built (pending) |
 | logic_bench, logic_checks, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built (pending) |
+
+CI took 5,776 s of wall time and 28,033 s of CPU on eight cores, more than twice the 12,000 s and 30 minutes that CI is held to. The overrun is listed in `signoff/pending`.
 
 ## Running
 
