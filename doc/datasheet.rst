@@ -421,7 +421,7 @@ Every whole-macro bench prints the seconds that ngspice reports for its transien
 
 The whole-macro runs come to about 12,900 clocks. The function runs are the longest single runs (44 to 48 minutes of analysis each), and the image bench, with six samples, costs the most in all. The CPU of the block benches, the ladder's checks, the planted faults and the tests was not measured apart from the total.
 
-The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from these figures with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image. A slower machine, or one with two cores, needs them raised.
+The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from these figures with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image. A slower machine needs them raised.
 
 Levers taken and tried:
 
