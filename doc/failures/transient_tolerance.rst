@@ -1,7 +1,7 @@
 Transient tolerance and the simulation budget
 =============================================
 
-CI is held to 12,000 s of CPU. At reltol 1e-4 with gear integration the whole-macro runs take 56 to 85 time points and 1.8 to 2.9 s of CPU a 5 MHz clock, and sign-off simulates about 13,000 clocks, so CI needs more than twice its budget. The only lever large enough is a looser transient tolerance, which was tried three times. Every trial ran the present circuit (schematic blocks, extracted ladder) through ``signoff run signoff/eisfir.toml`` or ``signoff sim`` with only the ``[spice]`` options changed, on this machine with six to twelve runs side by side.
+CI is held to 12,000 s of CPU. At reltol 1e-4 with gear integration the whole-macro runs take 56 to 93 time points and 1.7 to 2.8 s of analysis time a 5 MHz clock (ngspice's own timing, by the clock on the wall, on a shared machine), sign-off simulates about 13,000 clocks, and the clean-clone CI run took 28,033 s of CPU, more than twice its budget. The only lever large enough is a looser transient tolerance, which was tried three times. Every trial ran the present circuit (schematic blocks, extracted ladder) through ``signoff run signoff/eisfir.toml`` or ``signoff sim`` with only the ``[spice]`` options changed, on this machine with six to twelve runs side by side.
 
 Attempts
 --------
@@ -10,7 +10,7 @@ Attempts
    :header-rows: 1
 
    * - Options
-     - power at typical (CPU s a clock, points a clock, uW)
+     - power at typical (analysis s a clock, points a clock, uW)
      - Runs that stopped with a 1.25e-19 s timestep
    * - reltol 1e-4, gear (sign-off setting), common mode at 0.6 V from the start
      - 1.82, 56.5, 23.599
