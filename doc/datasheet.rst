@@ -369,7 +369,7 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run above took 5,776 s of wall time and 28,033 s of CPU (27,945 s user and 88 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``times`` and from ``/usr/bin/time`` around it). It ran on this machine's eight cores with up to five recorded runs beside it, so its wall time is longer than it would be alone. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. The overrun is listed in ``signoff/pending`` with three recorded attempts (failure note on the transient tolerance and the simulation budget).
+The clean-clone CI run above took 5,776 s of wall time and 28,033 s of CPU (27,945 s user and 88 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``times`` and from ``/usr/bin/time`` around it). It ran on this machine's eight cores with up to five recorded runs beside it, so its wall time is longer than it would be alone. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. A second clean-clone run of commit ae626b8, which differs from 4014b6b in the bench time-outs and the name of the run-time figures, ran alone on the machine. It gave the same figures to the last digit and took 4,469 s of wall time and 25,377 s of CPU (25,302 s user, 75 s system). Its analysis times were 2,078 to 2,274 s for function, 2,080 to 2,213 s for stopband, 1,470 to 1,585 s for wakeup, 998 to 1,088 s for each image sample and 334 s for power. The overrun is listed in ``signoff/pending`` with three recorded attempts (failure note on the transient tolerance and the simulation budget).
 
 Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores, and their sum over the CI run (31,100 s) is above the CI's CPU total. The macro holds about 620 PSP transistors.
 
