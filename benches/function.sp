@@ -12,9 +12,16 @@ vcont cont 0 {vddd}
 vemf emf 0 sin(0.6 0.1 10k)
 
 .control
-save out sample sid1 sid0 en
+save out sample sid1 sid0 en vdda#branch vdda
 tran 100n 224u
 rusage all
+
+* analog supply over one frame, the power bench's window, so each corner prints its power too
+meas tran supply_avg avg i(vdda) from=11.7u to=51.7u
+meas tran supply_v avg v(vdda) from=11.7u to=51.7u
+let active_uw = -supply_avg * supply_v * 1e6
+print active_uw
+
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt out sample sid1 sid0 en

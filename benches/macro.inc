@@ -10,12 +10,8 @@
 * the supply rises before the first clock edge, so the operating point has everything off
 vdda vdda 0 pwl(0 0 50n 0 200n {vdd})
 
-* common mode from the chip's reference, decoupled on the bench
-* the reference runs from the same supply, so it comes up with vdda and never holds the
-* pmos drains at vcm forward-biased against unpowered wells
-vref vref 0 pwl(0 0 50n 0 200n 0.6)
-rref vref vcm 100
-cref vcm 0 10n
+.include reference.inc
+xreference vdda vcm bench_reference
 
 * divider's 100 kohm between the EMF and vin
 rsource emf vin 100k

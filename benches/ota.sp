@@ -8,10 +8,8 @@ vsupply vdda 0 {vdd}
 vpd pd 0 {vddd * pd_on}
 xbias vdda 0 pd ib_a ib_b eisfir_bias
 
-* common mode
-vref vref 0 0.6
-rref vref vcm 100
-cref vcm 0 10n
+.include reference.inc
+xreference vdda vcm bench_reference
 
 * open loop, dc closed through a large inductor, ac driven through a large capacitor
 vol_meter vdda vdda_ol 0

@@ -1,6 +1,7 @@
 eisfir stability: integrating amplifier with its ladder and bank, loop broken by Tian's probe at the amplifier output
 .include ../spice/eisfir_bank.spice
 .include window.inc
+.include reference.inc
 
 * sel picks code 0, the window's entry 1 or full scale
 .param sel = 0
@@ -36,9 +37,7 @@ xbias vdda 0 pd ib_v ib_i eisfir_bias
 
 * copy with voltage injection
 * the inductor closes dc only, and the source in series sets the output level
-vref_v vref_v 0 0.6
-rref_v vref_v vcm_v 100
-cref_v vcm_v 0 10n
+xreference_v vdda vcm_v bench_reference
 rin_v src in_v 100k
 xladder_v in_v vg_v vcm_v b7 b6 b5 b4 b3 b2 b1 b0 vdda 0 eisfir_ladder
 xota_v vcm_v vg_v a_v ib_v pd vdda 0 eisfir_ota
@@ -51,9 +50,7 @@ lhold_v b_v h_v 1e6
 vlevel_v h_v vg_v dc {level}
 
 * copy with current injection
-vref_i vref_i 0 0.6
-rref_i vref_i vcm_i 100
-cref_i vcm_i 0 10n
+xreference_i vdda vcm_i bench_reference
 rin_i src in_i 100k
 xladder_i in_i vg_i vcm_i b7 b6 b5 b4 b3 b2 b1 b0 vdda 0 eisfir_ladder
 xota_i vcm_i vg_i a_i ib_i pd vdda 0 eisfir_ota

@@ -13,10 +13,11 @@ vpd pd 0 pwl(0 {pd_start} {t_event} {pd_start} {t_event + 1n} 0)
 vbias_meter vdda vdda_bias 0
 xbias vdda_bias 0 pd ib_a ib_b eisfir_bias
 
+* common mode
+.include reference.inc
+xreference vdda vcm bench_reference
+
 * amplifiers in unity gain at the common mode
-vref vref 0 0.6
-rref vref vcm 100
-cref vcm 0 10n
 va_meter ib_a ib_a_ota 0
 vb_meter ib_b ib_b_ota 0
 xota_a vcm out_a out_a ib_a_ota pd vdda 0 eisfir_ota

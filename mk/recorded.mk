@@ -30,9 +30,9 @@ recorded-skew: build build/vectors/skew_even.inc build/vectors/skew_odd.inc $(OV
 	    $(RECORDED_OUT)/skew_$$late/spec/skew/typical/wave.txt --name skew_$$late || exit 1; \
 	done
 
-# the references are the same benches at typical in the sign-off run
+# the function bench prints its power over the power bench's window, so one run gives both
 recorded-vddd: build
-	$(SIGNOFF) sim $(CONFIG) power function --corner typical --at vddd=1.14 --out $(RECORDED_OUT)/vddd
+	$(SIGNOFF) sim $(CONFIG) function --corner typical --at vddd=1.14 --out $(RECORDED_OUT)/vddd
 
 recorded-slow-hot: build
 	$(SIGNOFF) sim $(CONFIG) function --corner slow_cold --at temp=85 --out $(RECORDED_OUT)/slow_hot
