@@ -200,5 +200,5 @@ The landed schematic macro was reviewed a second time from its netlists, benches
    * - 35
      - The bench held vcm at 0.6 V from time zero while vdda ramped from 0 V, so PMOS drains at vcm were forward-biased against unpowered wells and the bank plates were left at 0.63 to 0.65 V in power-down, a state the chip never sees because its reference runs from the same supply. Image sample 6 stopped at the wake edge in that state.
      - minor
-     - The bench's reference rises with vdda. The plates now sit at 0.06 V (oa) and 0.30 V (vg) in power-down, and image sample 6 ran to the end in CI, although the device behind the stop was not found (failure note on the transient tolerance). The first wake after power-up then uses 39% to 59% of the 0.5% bound against 4% to 30% for the second wake.
-     - every whole-macro bench (``benches/macro.inc``); wakeup prints wake1_first_share
+     - The bench's reference rises with vdda. One reference, ``benches/reference.inc``, serves the whole-macro benches and the startup, ota and stability benches, so the startup bench's supply ramps also bring vcm up with the supply. The plates now sit at 0.06 V (oa) and 0.30 V (vg) in power-down, and image sample 6 ran to the end in CI. What the stop depends on is in the failure note on the transient tolerance. The first wake after power-up then uses 39% to 59% of the 0.5% bound against 4% to 30% for the second wake.
+     - every whole-macro bench, startup, ota and stability; wakeup prints wake1_first_share

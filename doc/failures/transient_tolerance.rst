@@ -54,3 +54,18 @@ At the last accepted time point no node had moved by more than 5 mV since the ed
 The same deck with gear integration of first order alone (maxord 1) also ran through the edge, but it was not run further or costed.
 
 With the common mode rising with the supply, as it does from the chip's own reference, the bank plates sit at 0.06 V (oa) and 0.30 V (vg) in power-down instead of 0.63 V and 0.65 V. Sample 6 then ran through the wake edge and to the end of its record in the clean-clone CI run at reltol 1e-4 (63.85 dB). That the common mode fixes the stop is not shown: the gear runs at reltol 1e-3 with the same change stopped elsewhere, and a recorded power run at reltol 1e-4 with vddd 60 mV low stopped at 41.7 us the same way. Runs of this macro can therefore still stop at an edge that a small change in the circuit or stimulus moves, and every such stop is written down where it happens.
+
+What the stops depend on
+------------------------
+
+The image sample 6 deck of the previous bench (common mode at 0.6 V from the start) was run again, cut at 3 us, with one change at a time:
+
+- Small changes of the circuit's values left the stop at 1.3028 us: the source resistance 0.1% higher, the vcm decoupling or the ADC load 1% larger, the bias resistor or the amplifier's nulling resistor 1% longer.
+- A supply 1% higher let the run through the edge.
+- Ideal resistors of the same value in place of the kit's poly resistors let it through, whether all of them, or only the ladder's, only the nulling resistor or only the bias resistor.
+- The kit's resistor model, compiled again from its Verilog-A with OpenVAF, stopped at the same instant. It still stopped with its velocity saturation, its plate charges, its thermal capacitance or its contact resistances taken out, or with its switch to a linear resistor set.
+- One device added to the deck on a source of its own, sharing no node with the macro, let the run through: a kit NMOS, a kit poly resistor, or a kit poly resistor with every terminal grounded. Two ideal resistors on a source of their own did not.
+
+A device that carries no current and touches no node of the macro can't change the macro's solution, so the stop depends on how ngspice builds and solves the equations (the kit's devices are compiled Verilog-A models with internal nodes of their own), not on a voltage or a device state of the circuit. No circuit mend for it is known. An unconnected device in the benches would only move such stops by chance, so none was added.
+
+Ideal resistors in the recorded power run with vddd 60 mV low left its stop at 41.7028 us, 0.3 ns into the rising edge of path B's bank 0 read. The recorded skew run with the even bits late stopped 0.4 ns into the rising edge of the out reset, and image sample 6 stopped 0.3 ns into the edge of path B's bank 1 reset. Every stop seen so far lies in the first half of a control's 1 ns rising edge.
