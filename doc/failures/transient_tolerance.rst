@@ -32,10 +32,11 @@ Except in the last row the common mode stood at 0.6 V from the start. The trapez
 
 No looser setting ran every bench, so sign-off stays at reltol 1e-4 with gear and CI stays over its budget. The comparison of stopband, function and image at both tolerances was not made, because no looser tolerance got that far.
 
-Two smaller levers were tried and dropped:
+Three smaller levers were tried and dropped:
 
 - A digital clock from an XSPICE d_osc in place of the analog clock and its adc bridge, in a 30 us copy of the function deck at typical (reltol 1e-4). It took 25 time points a clock in place of 58, but 548 s of CPU against 426 s, because each clock event cost more Newton iterations.
 - A shunt capacitance on every node (the ngspice option cshunt, 1 fF) did not keep the trapezoidal stopband run at slow_cold going. It stopped at 0.124 us.
+- A looser truncation-error factor (trtol) at reltol 1e-4 with gear, in the power deck at typical. With trtol 20 the run stopped at 2.24 us with a 1.25e-19 s timestep. With trtol 50 it ran through with 43% fewer accepted time points (6,749 against 11,822) and gave 23.598 uW against 23.599 uW. It was not carried to the other benches, because the stop at trtol 20 shows that the factor does not keep the runs going, and 43% fewer points in every run would still leave CI near 15,000 s of CPU.
 
 The wake-up record was shortened from 170 us to 150 us, since each wake needs only its first sample and the second read of that bank. That removes 300 clocks from CI, about 2%.
 
@@ -68,4 +69,4 @@ The image sample 6 deck of the previous bench (common mode at 0.6 V from the sta
 
 A device that carries no current and touches no node of the macro can't change the macro's solution, so the stop depends on how ngspice builds and solves the equations (the kit's devices are compiled Verilog-A models with internal nodes of their own), not on a voltage or a device state of the circuit. No circuit mend for it is known. An unconnected device in the benches would only move such stops by chance, so none was added.
 
-Ideal resistors in the recorded power run with vddd 60 mV low left its stop at 41.7028 us, 0.3 ns into the rising edge of path B's bank 0 read. The recorded skew run with the even bits late stopped 0.4 ns into the rising edge of the out reset, and image sample 6 stopped 0.3 ns into the edge of path B's bank 1 reset. Every stop seen so far lies in the first half of a control's 1 ns rising edge.
+The same change was tried on the two recorded runs that stopped. Ideal resistors in the power run with vddd 60 mV low left its stop at 41.7028 us, 0.3 ns into the rising edge of path B's bank 0 read. In the skew run with the even bits late, which had stopped at 71.505 us, 0.4 ns into the rising edge of the out reset, they let the run go to its end. Image sample 6 had stopped 0.3 ns into the edge of path B's bank 1 reset. Every stop seen so far lies in the first half of a control's 1 ns rising edge.
