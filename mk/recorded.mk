@@ -18,17 +18,22 @@ recorded-overload: build
 build/vectors/skew_%.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
 	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 115 --skew 2 --late $*
 
-# one run at a time, since both read build/vectors/skew.inc
+# the even bits' skew again, made by moving the odd bits 2 ns early
+build/vectors/skew_early.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
+	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 115 --skew -2 --late odd
+
+# one run at a time, since all read build/vectors/skew.inc
 $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt:
 	$(MAKE) recorded-overload
 
-recorded-skew: build build/vectors/skew_even.inc build/vectors/skew_odd.inc $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt
-	for late in even odd; do \
+SKEW_RUNS := even odd early
+recorded-skew: build $(SKEW_RUNS:%=build/vectors/skew_%.inc) $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt
+	status=0; for late in $(SKEW_RUNS); do \
 	  cp build/vectors/skew_$$late.inc build/vectors/skew.inc && \
 	  $(SIGNOFF) sim $(RECORDED) skew --corner typical --out $(RECORDED_OUT)/skew_$$late && \
 	  $(COMPARE) $(OVERLOAD_RUNS)/typical_over_0.8/wave.txt \
-	    $(RECORDED_OUT)/skew_$$late/spec/skew/typical/wave.txt --name skew_$$late || exit 1; \
-	done
+	    $(RECORDED_OUT)/skew_$$late/spec/skew/typical/wave.txt --name skew_$$late || status=1; \
+	done; exit $$status
 
 # the function bench prints its power over the power bench's window, so one run gives both
 recorded-vddd: build
