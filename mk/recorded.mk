@@ -35,9 +35,10 @@ recorded-skew: build $(SKEW_RUNS:%=build/vectors/skew_%.inc) $(OVERLOAD_RUNS)/ty
 	    $(RECORDED_OUT)/skew_$$late/spec/skew/typical/wave.txt --name skew_$$late || status=1; \
 	done; exit $$status
 
-# the function bench prints its power over the power bench's window, so one run gives both
+# the references are the same benches at typical in the sign-off run
+# the function bench also prints its power over the power bench's window
 recorded-vddd: build
-	$(SIGNOFF) sim $(CONFIG) function --corner typical --at vddd=1.14 --out $(RECORDED_OUT)/vddd
+	$(SIGNOFF) sim $(CONFIG) power function --corner typical --at vddd=1.14 --out $(RECORDED_OUT)/vddd
 
 recorded-slow-hot: build
 	$(SIGNOFF) sim $(CONFIG) function --corner slow_cold --at temp=85 --out $(RECORDED_OUT)/slow_hot
