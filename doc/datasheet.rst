@@ -332,7 +332,7 @@ The integrator holds vg at vcm plus the amplifier's offset while the ladder's du
 Recorded runs
 -------------
 
-Four recorded runs are make targets outside CI, on the same netlists and options as CI (extracted ladder, schematic blocks, reltol 1e-4), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``). Each was run once at typical on commit 4014b6b's circuit, while the CI run above was going.
+Four recorded runs are make targets outside CI, on the same netlists and options as CI (extracted ladder, schematic blocks, reltol 1e-4), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``). Each was run once at typical while the CI run above was going. The overload, skew and vddd runs were made on the present benches, whose common mode comes from ``benches/reference.inc``. The slow-hot run was made on commit 4014b6b, whose bench reference was a piecewise-linear source with the same waveform.
 
 .. list-table::
    :header-rows: 1
@@ -344,16 +344,16 @@ Four recorded runs are make targets outside CI, on the same netlists and options
      - the image bench's schedule with the input held at 150% of full scale for four windows, then stepped to -80%, against the same run at 80%
      - The four overloaded samples fall 32.9 to 33.4 mV (9.2%) short of 1.875 times the reference, so the channel compresses there. The four samples after the step lie within 0.020 mV (0.017%) of the reference, so the macro recovers within one window.
    * - ``make recorded-skew``
-     - the image bench's stimulus with every other control bit 2 ns late, the odd bits in one run and the even bits in the other, against the unskewed reference
-     - With the odd bits late all nine samples moved by +0.33 to +0.44 mV, 0.22% of the swing at most in the four samples before the step, so the skew adds an offset of a few tenths of a millivolt. With the even bits late the first four samples moved by +0.35 to +0.50 mV, and the run then stopped at 71.5 us with a 1.25e-19 s timestep at vcm, so its last five samples are missing.
+     - the image bench's stimulus with every other control bit 2 ns late, the odd bits in one run and the even bits in another, against the unskewed reference, and the even bits' skew once more made by moving the odd bits 2 ns early
+     - With the odd bits late all nine samples moved by +0.33 to +0.45 mV, 0.22% of the swing at most in the four samples before the step, so the skew adds an offset of a few tenths of a millivolt. With the even bits late the first four samples moved by +0.35 to +0.50 mV, and the run then stopped at 71.505 us with a 1.25e-19 s timestep, 0.4 ns into the out reset's rising edge, as it had on the previous bench reference. With the odd bits early the same four samples moved by the same amounts and the run stopped at 71.503 us, 0.4 ns into the same edge. The last five samples of the even-bit skew are therefore missing.
    * - ``make recorded-vddd``
      - power and function at typical with vddd 60 mV below vdda
-     - function gives 57.41 dB and a gain of 1.5082, against 57.60 dB and 1.5084 with vddd at vdda. The power run stopped at 41.7 us with a 1.25e-19 s timestep at vcm and gave no figure.
+     - function gives 57.41 dB and a gain of 1.5082, against 57.60 dB and 1.5084 with vddd at vdda, and its supply over the power bench's window gives 23.603 uW, against 23.602 uW. The power bench itself stopped at 41.703 us with a 1.25e-19 s timestep, 0.3 ns into the rising edge of path B's bank 0 read, on both bench references.
    * - ``make recorded-slow-hot``
      - function at ss, 1.08 V and 85 C, the crossing with the least loop gain (43.6 dB)
      - 57.62 dB and a gain of 1.704, within the spread of the three corners (57.60 to 58.59 dB).
 
-The two runs that stopped are listed in ``signoff/pending``. The stops are the failure described in the note on the transient tolerance and the simulation budget, not a failure of the circuit's function that a waveform shows.
+The two runs that stopped are listed in ``signoff/pending``. The stops are the solver failure described in the note on the transient tolerance and the simulation budget. They come at the same edge however the run is repeated, and an unconnected device moves them, so no waveform of the circuit shows a fault there.
 
 Virtual ground and the stopband at 1.5 MHz
 ------------------------------------------

@@ -70,3 +70,5 @@ The image sample 6 deck of the previous bench (common mode at 0.6 V from the sta
 A device that carries no current and touches no node of the macro can't change the macro's solution, so the stop depends on how ngspice builds and solves the equations (the kit's devices are compiled Verilog-A models with internal nodes of their own), not on a voltage or a device state of the circuit. No circuit mend for it is known. An unconnected device in the benches would only move such stops by chance, so none was added.
 
 The same change was tried on the two recorded runs that stopped. Ideal resistors in the power run with vddd 60 mV low left its stop at 41.7028 us, 0.3 ns into the rising edge of path B's bank 0 read. In the skew run with the even bits late, which had stopped at 71.505 us, 0.4 ns into the rising edge of the out reset, they let the run go to its end. Image sample 6 had stopped 0.3 ns into the edge of path B's bank 1 reset. Every stop seen so far lies in the first half of a control's 1 ns rising edge.
+
+With the common mode from the shared bench reference, the recorded power run with vddd low stopped again at 41.7028 us and the skew run with the even bits late again at 71.5049 us. The same relative skew made by moving the odd bits 2 ns early stopped at 71.5029 us, 0.4 ns into the same out reset edge, which sits 2 ns earlier in that run. The stops therefore follow a particular edge in a particular state of the run, yet an unconnected device moves them. The recorded runs stay incomplete in ``signoff/pending``, and the function bench, which prints its supply power over the power bench's window, gives the vddd-low power figure.
