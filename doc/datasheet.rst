@@ -74,7 +74,7 @@ With en low the sequencer holds pd and every analog branch is open. When en rise
 Performance
 -----------
 
-The figures are from the clean-clone CI run of commit 4014b6b on this machine (started 11:33 UTC on 2026-12-20, SIGNOFF OPEN for the macro with every miss in ``signoff/pending``, SIGNOFF PASS for the ladder) (``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml``, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. No figure is from the model, which is not built yet.
+The figures are from the clean-clone CI run of commit 7da8842 on this machine (started 17:26 UTC on 2026-12-20, SIGNOFF OPEN for the macro with every miss in ``signoff/pending``, SIGNOFF PASS for the ladder) (``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml``, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. No figure is from the model, which is not built yet. The earlier clean-clone runs of commits 4014b6b and ae626b8, whose bench reference was a piecewise-linear source with the same waveform, gave the same figures to every printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +114,11 @@ The figures are from the clean-clone CI run of commit 4014b6b on this machine (s
      - 23.60
      -
      -
+   * - analog supply power over the same frame in the function run (uW)
+     -
+     - 23.60
+     - 16.36
+     - 31.50
    * - power-down current at 85 C (nA)
      - 200 max
      - 70.0
@@ -332,7 +337,7 @@ The integrator holds vg at vcm plus the amplifier's offset while the ladder's du
 Recorded runs
 -------------
 
-Four recorded runs are make targets outside CI, on the same netlists and options as CI (extracted ladder, schematic blocks, reltol 1e-4), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``). Each was run once at typical while the CI run above was going. The overload, skew and vddd runs were made on the present benches, whose common mode comes from ``benches/reference.inc``. The slow-hot run was made on commit 4014b6b, whose bench reference was a piecewise-linear source with the same waveform.
+Four recorded runs are make targets outside CI, on the same netlists and options as CI (extracted ladder, schematic blocks, reltol 1e-4), each comparing its samples with a reference run of the same schedule (``eisfir/compare.py``). Each was run once at typical, beside other runs on this machine. The overload, skew and vddd runs were made on the present benches, whose common mode comes from ``benches/reference.inc``. The slow-hot run was made on commit 4014b6b, whose bench reference was a piecewise-linear source with the same waveform.
 
 .. list-table::
    :header-rows: 1
@@ -369,9 +374,9 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run above took 5,776 s of wall time and 28,033 s of CPU (27,945 s user and 88 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``times`` and from ``/usr/bin/time`` around it). It ran on this machine's eight cores with up to five recorded runs beside it, so its wall time is longer than it would be alone. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. A second clean-clone run of commit ae626b8, which differs from 4014b6b in the bench time-outs and the name of the run-time figures, ran alone on the machine. It gave the same figures to the last digit and took 4,469 s of wall time and 25,377 s of CPU (25,302 s user, 75 s system). Its analysis times were 2,078 to 2,274 s for function, 2,080 to 2,213 s for stopband, 1,470 to 1,585 s for wakeup, 998 to 1,088 s for each image sample and 334 s for power. The overrun is listed in ``signoff/pending`` with three recorded attempts (failure note on the transient tolerance and the simulation budget).
+The clean-clone CI run above took 5,380 s of wall time and 29,237 s of CPU (29,144 s user and 93 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it). Up to three recorded runs shared the machine's eight cores with it for its first 29 minutes, so its wall time is longer than it would be alone, and its CPU seconds are higher than in a run alone, since runs that share cores run slower. The best figures so far come from the clean-clone run of commit ae626b8, alone on the machine, with the same figures to the last digit: 4,469 s of wall time and 25,377 s of CPU (25,302 s user, 75 s system), with analysis times of 2,078 to 2,274 s for function, 2,080 to 2,213 s for stopband, 1,470 to 1,585 s for wakeup, 998 to 1,088 s for each image sample and 334 s for power. An earlier run of commit 4014b6b beside five recorded runs took 5,776 s and 28,033 s. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. The overrun is listed in ``signoff/pending`` with its recorded attempts (failure note on the transient tolerance and the simulation budget).
 
-Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores, and their sum over the CI run (31,100 s) is above the CI's CPU total. The macro holds about 620 PSP transistors.
+Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores, and their sum over the CI run above (30,508 s) is above the CI's CPU total. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
 
 .. list-table::
    :header-rows: 1
@@ -385,41 +390,41 @@ Every whole-macro bench prints the seconds that ngspice reports for its transien
    * - function
      - live
      - 224
-     - 2744, 2.45, 88.0
-     - 2639, 2.36, 86.4
-     - 2865, 2.56, 93.1
+     - 2691, 2.40, 88.0
+     - 2332, 2.08, 86.4
+     - 2552, 2.28, 93.1
    * - stopband
      - replayed
      - 234
-     - 2720, 2.33, 65.8
-     - 2751, 2.35, 66.8
-     - 2831, 2.42, 68.3
+     - 2764, 2.36, 65.8
+     - 2698, 2.31, 66.8
+     - 2839, 2.43, 68.3
    * - wakeup
      - live
      - 150
-     - 1653, 2.20, 83.6
-     - 1593, 2.12, 80.4
-     - 1732, 2.31, 87.4
+     - 1838, 2.45, 83.6
+     - 1763, 2.35, 80.4
+     - 1863, 2.48, 87.4
    * - image (each of 6 samples)
      - replayed
      - 114
-     - 1144 to 1616, 2.01 to 2.84, 66.7 to 68.4
+     - 1228 to 1535, 2.16 to 2.69, 66.7 to 68.4
      -
      -
    * - power
      - replayed
      - 52.4
-     - 436, 1.67, 56.8
+     - 479, 1.83, 56.8
      -
      -
    * - powerdown (85 C)
      - replayed
      - 30
-     - 8, 0.06, 2.8
+     - 10, 0.06, 2.8
      -
      -
 
-The whole-macro runs come to about 12,900 clocks. The function runs are the longest single runs (44 to 48 minutes of analysis each), and the image bench, with six samples, costs the most in all. The CPU of the block benches, the ladder's checks, the planted faults and the tests was not measured apart from the total.
+The whole-macro runs come to about 12,900 clocks. The function and stopband runs are the longest single runs (39 to 47 minutes of analysis each in the CI run above), and the image bench, with six samples, costs the most in all. The CPU of the block benches, the ladder's checks, the planted faults and the tests was not measured apart from the total.
 
 The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from these figures with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image. A slower machine needs them raised.
 

@@ -26,7 +26,7 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 4014b6b on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. No figure is from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs and the simulation cost. The macro's run ended in SIGNOFF OPEN and the ladder's in SIGNOFF PASS. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
+The figures below are from the clean-clone CI run of commit 7da8842 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. No figure is from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs and the simulation cost. The macro's run ended in SIGNOFF OPEN and the ladder's in SIGNOFF PASS. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below are from the clean-clone CI run of commit 4014b6b on this mach
 | stopband_model, its 45 dB stretch, agreement | 40 dB min, 45 dB, 3 dB max | | | not built (pending) |
 | logic_bench, logic_checks, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built (pending) |
 
-CI took 5,776 s of wall time and 28,033 s of CPU on eight cores shared with other runs, and 4,469 s and 25,377 s in a second clean-clone run of commit ae626b8 alone on the machine, with the same figures. Both are more than twice the 12,000 s and 30 minutes that CI is held to. The overrun is listed in `signoff/pending`.
+CI took 5,380 s of wall time and 29,237 s of CPU on eight cores, shared with up to three recorded runs for its first 29 minutes. The best figures, 4,469 s and 25,377 s, come from an earlier clean-clone run of commit ae626b8 alone on the machine, with the same figures. Both are more than twice the 12,000 s and 30 minutes that CI is held to. The overrun is listed in `signoff/pending`.
 
 ## Running
 
