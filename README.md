@@ -41,7 +41,7 @@ The figures below are from the clean-clone CI run of commit 7da8842 on this mach
 | stopband_model, its 45 dB stretch, agreement | 40 dB min, 45 dB, 3 dB max | | | not built (pending) |
 | logic_bench, logic_checks, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built (pending) |
 
-CI took 5,380 s of wall time and 29,237 s of CPU on eight cores, shared with up to three recorded runs for its first 29 minutes. The best figures, 4,469 s and 25,377 s, come from an earlier clean-clone run of commit ae626b8 alone on the machine, with the same figures. Both are more than twice the 12,000 s and 30 minutes that CI is held to. The overrun is listed in `signoff/pending`.
+CI took 5,380 s of wall time and 29,237 s of CPU on eight cores, shared with up to three recorded runs for its first 29 minutes, and 5,378 s and 29,325 s alone in a last clean-clone run of commit 07daf85, which changes only documents and recorded-run targets. The best figures, 4,469 s and 25,377 s, come from an earlier clean-clone run of commit ae626b8 alone on the machine, with the same figures. Both are more than twice the 12,000 s and 30 minutes that CI is held to. The overrun is listed in `signoff/pending`.
 
 ## Running
 
