@@ -374,7 +374,7 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run above took 5,380 s of wall time and 29,237 s of CPU (29,144 s user and 93 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it). Up to three recorded runs shared the machine's eight cores with it for its first 29 minutes, so its wall time is longer than it would be alone, and its CPU seconds are higher than in a run alone, since runs that share cores run slower. The best figures so far come from the clean-clone run of commit ae626b8, alone on the machine, with the same figures to the last digit: 4,469 s of wall time and 25,377 s of CPU (25,302 s user, 75 s system), with analysis times of 2,078 to 2,274 s for function, 2,080 to 2,213 s for stopband, 1,470 to 1,585 s for wakeup, 998 to 1,088 s for each image sample and 334 s for power. An earlier run of commit 4014b6b beside five recorded runs took 5,776 s and 28,033 s. A last clean-clone run of commit 07daf85, which differs from 7da8842 only in the documents, the recorded-run targets and the text of the project's own pending rows, ran alone on the machine and gave the same figures in 5,378 s of wall time and 29,325 s of CPU (29,230 s user, 95 s system). Its function runs took 2,755 to 3,000 s of analysis against 2,078 to 2,274 s in the run of ae626b8, so the same work costs up to a sixth more from one run to the next on this machine. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. The overrun is listed in ``signoff/pending`` with its recorded attempts (failure note on the transient tolerance and the simulation budget).
+The clean-clone CI run above took 5,380 s of wall time and 29,237 s of CPU (29,144 s user and 93 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it). Up to three recorded runs shared the machine's eight cores with it for its first 29 minutes, so its wall time is longer than it would be alone, and its CPU seconds are higher than in a run alone, since runs that share cores run slower. The best figures so far come from the clean-clone run of commit ae626b8, alone on the machine, with the same figures to the last digit: 4,469 s of wall time and 25,377 s of CPU (25,302 s user, 75 s system), with analysis times of 2,078 to 2,274 s for function, 2,080 to 2,213 s for stopband, 1,470 to 1,585 s for wakeup, 998 to 1,088 s for each image sample and 334 s for power. An earlier run of commit 4014b6b beside five recorded runs took 5,776 s and 28,033 s. A last clean-clone run of commit 07daf85, which differs from 7da8842 only in the documents, the recorded-run targets and the text of the project's own pending rows, ran alone on the machine and gave the same figures in 5,378 s of wall time and 29,325 s of CPU (29,230 s user, 95 s system). Its function runs took 2,755 to 3,000 s of analysis against 2,078 to 2,274 s in the run of ae626b8, so the same work cost a sixth more CPU in all, and up to a third more in a single run, from one run to the next on this machine. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. The overrun is listed in ``signoff/pending`` with its recorded attempts (failure note on the transient tolerance and the simulation budget).
 
 Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores, and their sum over the CI run above (30,508 s) is above the CI's CPU total. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
 
