@@ -10,6 +10,7 @@ all: build
 -include mk/recorded.mk
 -include mk/layout.mk
 -include mk/probes.mk
+-include mk/convergence.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build
