@@ -1,0 +1,532 @@
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+from . import stopband, window
+from .wave import WaveError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PATH_NETLIST = ROOT / "spice" / "eisfir_path.spice"
+BANK_NETLIST = ROOT / "spice" / "eisfir_bank.spice"
+MODEL_SOURCE = ROOT / "model" / "eisfir_model.sv"
+BENCH_SOURCE = ROOT / "model" / "eisfir_model_tb.sv"
+SEQUENCER_SOURCES = [ROOT / "rtl" / "eisfir_seq.sv"]
+
+PATHS = ("a", "b")
+BITS = range(8)
+SOURCE_RESISTANCE = 100e3
+VCM = 0.6
+HOLD_INDUCTANCE = 1e6
+
+# ac points of the block runs
+BIT_FREQUENCIES = (10e3, 5e6, 10)
+CONDUCTANCE_FREQUENCY = 10e3
+VG_FREQUENCY = 100e3
+BANK_FREQUENCY = 10e3
+
+# model sweep
+REFERENCE = 10e3
+SWEEP_SPACING = 50e3
+REFINE_SPAN = 25e3
+REFINE_POINTS = 11
+REFINE_PEAKS = 3
+STEP_NS = 5.0
+NGSPICE_TIMEOUT = 600
+ICARUS_TIMEOUT = 300
+
+
+class ModelError(WaveError):
+    pass
+
+
+# characterisation deck
+
+def table_codes():
+    return sorted(set(window.read_table()))
+
+
+def characterised_codes():
+    return sorted(set(table_codes()) | {1 << bit for bit in BITS})
+
+
+def probe_path(text):
+    """The path subcircuit with vg and oa added as ports, every device line unchanged."""
+    header = re.search(r"(?m)^\.subckt\s+eisfir_path\s+(.*)$", text)
+    if not header or not re.search(r"(?m)^\.ends\b", text):
+        raise ModelError("no eisfir_path subcircuit in the path netlist")
+    end = header.end()
+    while text.startswith("\n+", end):
+        end = text.find("\n", end + 1) if "\n" in text[end + 1:] else len(text)
+    if re.search(r"\b(vg|oa)\b", text[header.start(1):end]):
+        raise ModelError("the path netlist already has vg or oa as a port")
+    return text[:end] + " vg oa" + text[end:]
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in BITS]
+
+
+def set_codes(codes, vddd):
+    lines = []
+    for path, code in zip(PATHS, codes):
+        for bit, level in zip(BITS, code_bits(code)):
+            lines.append(f"alter vc{path}{bit} dc = {level * vddd:g}")
+    return lines
+
+
+def set_banks(path_controls, vddd):
+    """path_controls: per path a dict of int, rd and rst as two-bit tuples (bank 1, bank 0)."""
+    lines = []
+    for path, controls in zip(PATHS, path_controls):
+        for name in ("int", "rd", "rst"):
+            for bank in (1, 0):
+                level = controls.get(name, (0, 0))[1 - bank]
+                lines.append(f"alter v{name}{path}{bank} dc = {level * vddd:g}")
+    return lines
+
+
+def set_sources(emf=0, vg=(0, 0), out=0):
+    return [f"alter @vemf[acmag] = {emf}", f"alter @ivg_a[acmag] = {vg[0]}",
+            f"alter @ivg_b[acmag] = {vg[1]}", f"alter @iout[acmag] = {out}"]
+
+
+INTEGRATE = {"int": (0, 1), "rst": (1, 0)}
+
+
+def control_script(vddd):
+    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+    # input and output conductance at each code, both paths together
+    lines += set_banks([INTEGRATE, INTEGRATE], vddd)
+    for code in characterised_codes():
+        lines += set_codes((code, code), vddd)
+        lines += set_sources(emf=1)
+        lines += [f"ac lin 1 {CONDUCTANCE_FREQUENCY:g} {CONDUCTANCE_FREQUENCY:g}",
+                  f"wrdata input_{code}.txt v(vin) i(vsense_a) i(vsense_b) v(in_a) v(in_b)"]
+        lines += set_sources(vg=(1, 1))
+        lines += [f"ac lin 1 {VG_FREQUENCY:g} {VG_FREQUENCY:g}",
+                  f"wrdata vg_{code}.txt v(vg_a) v(vg_b)"]
+
+    # each bit alone, the other path at code 0, after both at code 0 for the off legs' feedthrough
+    start, stop, per_decade = BIT_FREQUENCIES
+    lines += set_sources(emf=1)
+    lines += set_codes((0, 0), vddd)
+    plates = " ".join(f"v(xpath_{path}.xbank.vgp0) v(xpath_{path}.xbank.oap0)" for path in PATHS)
+    lines += [f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata bit_none.txt v(vin) {plates}"]
+    for index, path in enumerate(PATHS):
+        for bit in BITS:
+            codes = [0, 0]
+            codes[index] = 1 << bit
+            lines += set_codes(codes, vddd)
+            lines += [f"ac dec {per_decade} {start:g} {stop:g}",
+                      f"wrdata bit_{path}{bit}.txt v(vin) v(xpath_{path}.xbank.vgp0) v(xpath_{path}.xbank.oap0)"]
+
+    # banks from the oa side with the amplifiers parked, one bank at a time, then none, and out with
+    # every read off; the bootstrapped read switch has no defined on state in an operating point
+    lines += set_codes((0, 0), vddd)
+    lines += set_sources()
+    lines += [f"alter vpd dc = {vddd:g}", "alter @ioa_a[acmag] = 1", "alter @ioa_b[acmag] = 1"]
+    for name, controls in (("bank0", {"int": (0, 1)}), ("bank1", {"int": (1, 0)}), ("none", {})):
+        lines += set_banks([controls, controls], vddd)
+        lines += [f"ac lin 1 {BANK_FREQUENCY:g} {BANK_FREQUENCY:g}", f"wrdata oa_{name}.txt v(oa_a) v(oa_b)"]
+    lines += ["alter @ioa_a[acmag] = 0", "alter @ioa_b[acmag] = 0", "alter @iout[acmag] = 1"]
+    lines += [f"ac lin 1 {BANK_FREQUENCY:g} {BANK_FREQUENCY:g}", "wrdata bank_off.txt v(out)"]
+    lines += ["rusage all", "quit"]
+    return lines
+
+
+def deck_text(header, netlist, path_copy, vddd, control, nodesets=()):
+    sources = []
+    for path in PATHS:
+        sources += [f"vc{path}{bit} c{path}{bit} 0 dc 0" for bit in BITS]
+        sources += [f"v{name}{path}{bank} {name}{path}{bank} 0 dc {INTEGRATE.get(name, (0, 0))[1 - bank] * vddd:g}"
+                    for name in ("int", "rd", "rst") for bank in (1, 0)]
+    paths = []
+    for path in PATHS:
+        bits = " ".join(f"c{path}{bit}" for bit in reversed(BITS))
+        paths += [
+            f"vsense_{path} vin in_{path} 0",
+            f"xpath_{path} in_{path} vcm out {bits} int{path}1 int{path}0 rd{path}1 rd{path}0 "
+            f"rst{path}1 rst{path}0 ib_{path} pd vdda 0 vg_{path} oa_{path} eisfir_path",
+            f"lhold_{path} oa_{path} vg_{path} {HOLD_INDUCTANCE:g}",
+            f"ivg_{path} 0 vg_{path} dc 0 ac 0",
+            f"ioa_{path} 0 oa_{path} dc 0 ac 0",
+        ]
+    lines = [
+        "eisfir model characterisation: bias, two paths, out and vin as in eisfir_core, ac and op only",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {BANK_NETLIST}",
+        f".include {path_copy}",
+        "",
+        "vdda vdda 0 {vdd}",
+        "vpd pd 0 0",
+        "vorst orst_on 0 0",
+        "xbias vdda 0 pd ib_a ib_b eisfir_bias",
+        "",
+        "* common mode as on the bench",
+        f"vref vref 0 {VCM}",
+        "rref vref vcm 100",
+        "cref vcm 0 10n",
+        "",
+        "* source and vin",
+        f"vemf emf 0 dc {VCM} ac 0",
+        f"rsource emf vin {SOURCE_RESISTANCE:g}",
+        "xwire_vin vin 0 cparasitic c=60f",
+        "",
+        "* paths, dc closed around each integrator by an inductor that is open from 10 kHz up",
+        *paths,
+        "",
+        "* out with the adc load and the reset switch off, its dc held at vcm the same way",
+        "cadc out 0 1p",
+        "xwire_out out 0 cparasitic c=80f",
+        "xorst vcm out orst_on vdda 0 eisfir_bootsw",
+        f"lout out vcm {HOLD_INDUCTANCE:g}",
+        "iout 0 out dc 0 ac 0",
+        "",
+        *sources,
+        "",
+        *nodesets,
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+
+def spiceinit(header):
+    """ngspice start-up for the run folder, the kit's compiled models found beside the models of the header."""
+    found = re.search(r"(?m)^\.lib\s+(\S+)/models/\S+", pathlib.Path(header).read_text())
+    if not found:
+        raise ModelError(f"{header} names no model library of the kit")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {found[1]}/osdi/{name}.osdi" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck, log):
+    folder = pathlib.Path(folder)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"ngspice ran {deck} past {NGSPICE_TIMEOUT} s") from None
+    text = result.stdout + result.stderr
+    (folder / log).write_text(text)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation interrupted|no such vector|"
+                                           r"doanalyses: .*failed|iteration limit reached", text):
+        raise ModelError(f"ngspice failed on {deck}, see {folder / log}")
+    return text
+
+
+def starting_point(text):
+    """.nodeset lines from a printed operating point, the device models' own internal nodes left out."""
+    values = re.findall(r"(?m)^([a-z0-9_.]+) = (\S+)$", text)
+    pairs = [(name, float(value)) for name, value in values if "#" not in name]
+    if len(pairs) < 100:
+        raise ModelError(f"the starting operating point printed {len(pairs)} node voltages")
+    return [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in pairs[start:start + 8])
+            for start in range(0, len(pairs), 8)]
+
+
+def characterise_deck(folder, header, netlist, vddd):
+    """Writes and runs the block runs of one sample in one session, and returns the run folder.
+
+    The integrator loops make every operating point start with gmin stepping, about 600 iterations, so a
+    first session solves the netlist once and the block runs start from that point through .nodeset."""
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text(spiceinit(header))
+    path_copy = folder / "eisfir_path_probe.spice"
+    path_copy.write_text(probe_path(PATH_NETLIST.read_text()))
+    start = folder / "start.sp"
+    start.write_text(deck_text(header, netlist, path_copy.name, vddd, ["op", "print all", "quit"]))
+    nodesets = starting_point(run_ngspice(folder, start.name, "start.log"))
+    deck = folder / "characterise.sp"
+    deck.write_text(deck_text(header, netlist, path_copy.name, vddd, control_script(vddd), nodesets))
+    run_ngspice(folder, deck.name, "characterise.log")
+    return folder
+
+
+# reading the block runs
+
+def read_complex(path):
+    """Frequency and each vector of a wrdata file of complex vectors, as complex arrays by name."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error}") from None
+    if len(lines) < 2:
+        raise ModelError(f"{path} holds no points")
+    names = lines[0].split()
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise ModelError(f"{path} holds a value that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or names[0] != "frequency" or len(names) % 2 != 1:
+        raise ModelError(f"{path} is not a table of complex vectors")
+    if not np.all(np.isfinite(table)):
+        raise ModelError(f"{path} holds a value that is not finite")
+    columns = {"frequency": table[:, 0]}
+    for index in range(1, len(names), 2):
+        if names[index] != names[index + 1]:
+            raise ModelError(f"{path}: {names[index]} has no imaginary column")
+        columns[names[index]] = table[:, index] + 1j * table[:, index + 1]
+    return columns
+
+
+def bank_capacitance(columns, node="out"):
+    """Capacitance at a node from its response to 1 A, the hold inductor's admittance taken back out."""
+    omega = 2 * np.pi * columns["frequency"][0]
+    admittance = 1 / columns[f"v({node})"][0]
+    return (admittance.imag + 1 / (omega * HOLD_INDUCTANCE)) / omega
+
+
+def fit_lag(frequencies, response):
+    """Gain and delay of one bit's current against vin: the gain at the lowest frequency, the delay from
+    the slope of the unwrapped phase through the origin."""
+    phase = np.unwrap(np.angle(response))
+    delay = -np.sum(phase * frequencies) / np.sum(frequencies ** 2) / (2 * np.pi)
+    return abs(response[0]), delay
+
+
+def measure(folder):
+    """Every parameter of the model from the block runs in folder."""
+    folder = pathlib.Path(folder)
+    parameters = {}
+
+    # the bank's capacitance seen from the oa plate, which also carries that plate's own wiring
+    capacitance_off = bank_capacitance(read_complex(folder / "bank_off.txt"))
+    parameters["c_off"] = capacitance_off
+    idle = read_complex(folder / "oa_none.txt")
+    for bank in (0, 1):
+        integrating = read_complex(folder / f"oa_bank{bank}.txt")
+        for path in PATHS:
+            capacitance = bank_capacitance(integrating, f"oa_{path}") - bank_capacitance(idle, f"oa_{path}")
+            parameters[f"c_int_{path}{bank}"] = capacitance
+            parameters[f"c_on_{path}{bank}"] = capacitance + capacitance_off
+            parameters[f"ratio_{path}{bank}"] = capacitance / (capacitance + capacitance_off)
+
+    codes = characterised_codes()
+    base = {}
+    for code in codes:
+        inputs = read_complex(folder / f"input_{code}.txt")
+        vg = read_complex(folder / f"vg_{code}.txt")
+        for path in PATHS:
+            parameters[f"g_in_{path}_{code}"] = (inputs[f"i(vsense_{path})"][0] / inputs[f"v(in_{path})"][0]).real
+            admittance = 1 / vg[f"v(vg_{path})"][0]
+            if code == 0:
+                base[path] = admittance
+            parameters[f"g_out_{path}_{code}"] = (admittance - base[path]).real
+    for path in PATHS:
+        parameters[f"r_vg_{path}"] = 1 / base[path].real
+
+    baseline = read_complex(folder / "bit_none.txt")
+    for path in PATHS:
+        capacitance = parameters[f"c_int_{path}0"]
+
+        def current(run):
+            plates = run[f"v(xpath_{path}.xbank.vgp0)"] - run[f"v(xpath_{path}.xbank.oap0)"]
+            return 2j * np.pi * run["frequency"] * capacitance * plates / run["v(vin)"]
+
+        for bit in BITS:
+            run = read_complex(folder / f"bit_{path}{bit}.txt")
+            frequencies = run["frequency"]
+            if not np.allclose(frequencies, baseline["frequency"]):
+                raise ModelError(f"bit {bit} of path {path} ran at other frequencies than code 0")
+            leg = current(run) - current(baseline)
+            gain, delay = fit_lag(frequencies, leg)
+            compression = 1 + parameters[f"g_out_{path}_{1 << bit}"] * parameters[f"r_vg_{path}"]
+            parameters[f"gain_{path}{bit}"] = gain * compression
+            parameters[f"lag_{path}{bit}"] = delay
+            parameters[f"fit_{path}{bit}"] = residual(frequencies, leg, gain, delay)
+    return parameters
+
+
+def residual(frequencies, response, gain, delay):
+    fitted = gain * np.exp(-2j * np.pi * frequencies * delay)
+    return float(np.max(np.abs(response - fitted)) / gain)
+
+
+# parameter file of the model
+
+def ideal_parameters(section_lag=0.0, resistance=100e3):
+    """The window as an ideal staircase: binary legs, every leg's lag (7 - b) sections, no compression."""
+    parameters = {}
+    for path in PATHS:
+        for bit in BITS:
+            parameters[f"gain_{path}{bit}"] = (1 << bit) / 256 / resistance
+            parameters[f"lag_{path}{bit}"] = (7 - bit) * section_lag
+        parameters[f"r_vg_{path}"] = 0.0
+        for bank in (0, 1):
+            parameters[f"c_on_{path}{bank}"] = 22e-12
+        for code in table_codes():
+            parameters[f"g_in_{path}_{code}"] = 1 / resistance
+            parameters[f"g_out_{path}_{code}"] = 0.0
+    return parameters
+
+
+def parameter_text(parameters):
+    lines = ["eisfir_model 1"]
+    try:
+        for path in PATHS:
+            for bit in BITS:
+                lines.append(f"gain_{path}{bit} {parameters[f'gain_{path}{bit}']:.9e}")
+                lines.append(f"lag_{path}{bit} {parameters[f'lag_{path}{bit}']:.9e}")
+            lines.append(f"r_vg_{path} {parameters[f'r_vg_{path}']:.9e}")
+            for bank in (0, 1):
+                lines.append(f"c_on_{path}{bank} {parameters[f'c_on_{path}{bank}']:.9e}")
+            codes = sorted(int(name.rsplit("_", 1)[1]) for name in parameters if name.startswith(f"g_in_{path}_"))
+            lines.append(f"codes_{path} {len(codes)}")
+            lines += [f"{code} {parameters[f'g_in_{path}_{code}']:.9e} {parameters[f'g_out_{path}_{code}']:.9e}"
+                      for code in codes]
+    except KeyError as error:
+        raise ModelError(f"the parameters lack {error}") from None
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+# model runs
+
+def lanes_for(frequencies, per_lane):
+    count = math.ceil(len(frequencies) / per_lane)
+    padded = list(frequencies) + [frequencies[-1]] * (count * per_lane - len(frequencies))
+    return [padded[lane * per_lane:(lane + 1) * per_lane] for lane in range(count)]
+
+
+def run_model(parameters, frequencies, folder, step=STEP_NS, per_lane=8, parameter_file=None):
+    """Complex window response of path A at each frequency, sine phase as real part and cosine as
+    imaginary, each with its bank's zero-input sample taken off."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if parameter_file is None:
+        parameter_file = folder / "model_parameters.txt"
+        parameter_file.write_text(parameter_text(parameters))
+    frequencies = [float(value) for value in frequencies]
+    if not frequencies:
+        raise ModelError("no tones to run")
+    lanes = lanes_for(frequencies, per_lane)
+    tones = folder / "tones.txt"
+    tones.write_text("\n".join(" ".join(f"{value:.6f}" for value in lane) for lane in lanes) + "\n")
+    binary = folder / "eisfir_model_tb.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(ROOT / "rtl"),
+                       "-P", f"eisfir_model_tb.LANES={len(lanes)}", "-P", f"eisfir_model_tb.TONES={per_lane}",
+                       "-P", f"eisfir_model_tb.STEP={step}",
+                       str(BENCH_SOURCE), str(MODEL_SOURCE), *map(str, SEQUENCER_SOURCES)]
+    result = subprocess.run(compile_command, capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+    try:
+        result = subprocess.run(["vvp", "-n", str(binary), f"+parameters={parameter_file}", f"+tones={tones}"],
+                                capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"the model ran past {ICARUS_TIMEOUT} s") from None
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or "error" in result.stderr.lower():
+        raise ModelError(f"the model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return held_responses(result.stdout, lanes)
+
+
+def held_responses(text, lanes):
+    windows = 3 + 2 * len(lanes[0])
+    held = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["held"]:
+            continue
+        if len(fields) != 5:
+            raise ModelError(f"garbled sample line: {line}")
+        lane, index, bank, value = int(fields[1]), int(fields[2]), int(fields[3]), float(fields[4])
+        if not math.isfinite(value):
+            raise ModelError(f"lane {lane} held a value that is not finite")
+        held[lane, index] = (bank, value)
+    found = {}
+    for lane, tones in enumerate(lanes):
+        samples = [held.get((lane, index)) for index in range(windows)]
+        if None in samples:
+            raise ModelError(f"lane {lane} gave {sum(s is not None for s in samples)} of {windows} samples")
+        banks = [bank for bank, _ in samples]
+        if banks != [index % 2 for index in range(windows)]:
+            raise ModelError(f"lane {lane}: path A's banks came in the order {banks}")
+        values = [value for _, value in samples]
+        for slot, frequency in enumerate(tones):
+            sine = values[2 + 2 * slot] - values[-1]
+            cosine = values[3 + 2 * slot] - values[1]
+            found.setdefault(frequency, complex(sine, cosine))
+    return found
+
+
+def relative_magnitudes(parameters, frequencies, folder, reference=REFERENCE, **options):
+    """Each tone's root-sum-square of sine and cosine windows, relative to the reference tone."""
+    responses = run_model(parameters, [reference, *frequencies], folder, **options)
+    base = abs(responses[float(reference)])
+    if not base > 0:
+        raise ModelError("the reference tone gave no response")
+    return {frequency: abs(responses[float(frequency)]) / base for frequency in frequencies}
+
+
+def sweep(parameters, folder, spacing=SWEEP_SPACING, **options):
+    """Rejection over the band on a grid, refined around its worst sidelobes: (rejection dB, worst Hz, each)."""
+    grid = sorted({*window.band_grid(spacing), 112e3})
+    found = relative_magnitudes(parameters, grid, pathlib.Path(folder) / "sweep", **options)
+    levels = [found[frequency] for frequency in grid]
+    peaks = [grid[index] for index in range(len(grid))
+             if levels[index] >= max(levels[max(index - 1, 0):index + 2])]
+    fine = set()
+    for peak in sorted(peaks, key=found.get, reverse=True)[:REFINE_PEAKS]:
+        low, high = max(window.BAND[0], peak - REFINE_SPAN), min(window.BAND[1], peak + REFINE_SPAN)
+        fine |= {round(value, 3) for value in np.linspace(low, high, REFINE_POINTS)} - set(found)
+    if fine:
+        found.update(relative_magnitudes(parameters, sorted(fine), pathlib.Path(folder) / "refine", **options))
+    return stopband.rejection({REFERENCE: 1.0, **found}, REFERENCE)
+
+
+# command bench
+
+def characterise(folder, header=None, netlist=None, vddd=None):
+    """Block runs of the sample that signoff set, in folder; returns the model's parameters."""
+    environment = os.environ
+    try:
+        header = header or environment["SIGNOFF_HEADER"]
+        netlist = netlist or environment["SIGNOFF_NETLIST"]
+        vddd = float(vddd if vddd is not None else environment["SIGNOFF_VDDD"])
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the sample's header, netlist or vddd is not set: {error}") from None
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    characterise_deck(folder, pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve(), vddd)
+    parameters = measure(folder)
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} came out as {value}")
+    (folder / "model_parameters.txt").write_text(parameter_text(parameters))
+    return parameters
+
+
+def printed(parameters):
+    """The parameters as name = number lines in the units of the table."""
+    lines = []
+    for path in PATHS:
+        for bit in BITS:
+            lines.append(f"leg_{path}{bit}_us = {parameters[f'gain_{path}{bit}'] * 1e6:.6g}")
+            lines.append(f"lag_{path}{bit}_ns = {parameters[f'lag_{path}{bit}'] * 1e9:.4g}")
+            lines.append(f"fit_error_{path}{bit}_pct = {parameters[f'fit_{path}{bit}'] * 100:.3g}")
+        lines.append(f"r_vg_{path}_ohm = {parameters[f'r_vg_{path}']:.5g}")
+        for bank in (0, 1):
+            lines.append(f"c_int_{path}{bank}_pf = {parameters[f'c_int_{path}{bank}'] * 1e12:.5g}")
+            lines.append(f"c_on_{path}{bank}_pf = {parameters[f'c_on_{path}{bank}'] * 1e12:.5g}")
+            lines.append(f"ratio_{path}{bank} = {parameters[f'ratio_{path}{bank}']:.5f}")
+        for code in characterised_codes():
+            lines.append(f"g_in_{path}_{code}_us = {parameters[f'g_in_{path}_{code}'] * 1e6:.6g}")
+        for code in characterised_codes()[1:]:
+            lines.append(f"g_out_{path}_{code}_us = {parameters[f'g_out_{path}_{code}'] * 1e6:.5g}")
+    lines.append(f"c_off_pf = {parameters['c_off'] * 1e12:.5g}")
+    return lines
