@@ -9,6 +9,9 @@ from .wave import WaveError, read, run_command
 CLOCK = 200e-9
 CENTRE_TO_STROBE = 55 * CLOCK
 
+# first window of each path after the wake
+SETTLING_SAMPLES = 2
+
 
 def sndr(times, values, frequency):
     """SNDR in dB of a coherent record: the fitted tone against everything else, offset aside."""
@@ -18,6 +21,13 @@ def sndr(times, values, frequency):
     if signal <= 0:
         raise WaveError("the record holds no tone")
     return 10 * np.log10(signal / max(rest, 1e-30))
+
+
+def settled_sndr(times, values, frequency, skip=SETTLING_SAMPLES):
+    """SNDR in dB of the record without its first samples after the wake."""
+    if len(times) - skip < 4:
+        raise WaveError(f"{len(times)} samples leave too few once the first {skip} are dropped")
+    return sndr(times[skip:], values[skip:], frequency)
 
 
 def gain(times, values, frequency, amplitude, delay=CENTRE_TO_STROBE):
@@ -43,6 +53,7 @@ def main(argv=None):
     values = np.array([sample.value for sample in record])
     print(f"samples = {len(record)}")
     print(f"sndr_db = {sndr(times, values, options.frequency):.3f}")
+    print(f"sndr_settled_db = {settled_sndr(times, values, options.frequency):.3f}")
     print(f"gain_vv = {gain(times, values, options.frequency, options.amplitude):.4f}")
     return 0
 

@@ -2,13 +2,14 @@ PROBES := benches/probes/probes.toml
 PROBES_OUT := build/probes
 PROBE := $(PYTHON) -m eisfir.probes
 
-.PHONY: probes probes-vg probes-ladder probes-path
+.PHONY: probes probes-vg probes-ladder probes-path probes-wake
 
 # one step after another, because each step already runs up to three simulations
 probes: build
 	$(MAKE) probes-vg
 	$(MAKE) probes-ladder
 	$(MAKE) probes-path
+	$(MAKE) probes-wake
 
 # slow_cold, where the integrator loop is slowest
 VG_RUNS := $(PROBES_OUT)/vg/spec/vg
@@ -27,3 +28,8 @@ probes-ladder: build
 
 probes-path: build
 	$(SIGNOFF) sim $(PROBES) path_tone -j 2 --corner typical,fast_hot --out $(PROBES_OUT)/path_tone
+
+# first and second windows of each path after the wake, and the banks' plates before they join vg
+probes-wake: build
+	$(SIGNOFF) sim $(PROBES) first_window -j 2 --corner typical --at level=0.8,-0.8 --out $(PROBES_OUT)/first_window
+	$(SIGNOFF) sim $(PROBES) wake_banks --corner typical --at level=0.8 --out $(PROBES_OUT)/wake_banks
