@@ -5,6 +5,7 @@ import re
 import subprocess
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import stopband, window
 from .wave import WaveError
@@ -27,6 +28,10 @@ BIT_FREQUENCIES = (10e3, 5e6, 10)
 CONDUCTANCE_FREQUENCY = 10e3
 VG_FREQUENCY = 100e3
 BANK_FREQUENCY = 10e3
+NOTCH_INDUCTANCE = 1e-6
+
+# each leg's fit, over the stopband with its top rounded up to the last ac point
+FIT_BAND = (100e3, 5e6)
 
 # model sweep
 REFERENCE = 10e3
@@ -34,7 +39,7 @@ SWEEP_SPACING = 50e3
 REFINE_SPAN = 25e3
 REFINE_POINTS = 11
 REFINE_PEAKS = 3
-STEP_NS = 5.0
+STEP_NS = 20.0
 NGSPICE_TIMEOUT = 600
 ICARUS_TIMEOUT = 300
 
@@ -89,9 +94,19 @@ def set_banks(path_controls, vddd):
     return lines
 
 
-def set_sources(emf=0, vg=(0, 0), out=0):
+def set_sources(emf=0, vg=(0, 0), out=0, notched=0):
     return [f"alter @vemf[acmag] = {emf}", f"alter @ivg_a[acmag] = {vg[0]}",
-            f"alter @ivg_b[acmag] = {vg[1]}", f"alter @iout[acmag] = {out}"]
+            f"alter @ivg_b[acmag] = {vg[1]}", f"alter @iout[acmag] = {out}",
+            f"alter @vnotch_in[acmag] = {notched}", f"alter @vnotch_vg[acmag] = {notched}"]
+
+
+def notch(name, source, frequency):
+    """A 1 V source behind 1 ohm into a series LC that shorts its output at frequency, nothing else loaded."""
+    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * NOTCH_INDUCTANCE)
+    node = f"drive_{name}"
+    return [f"{source} {node}_source 0 dc 0 ac 0", f"rnotch_{name} {node}_source {node} 1",
+            f"lnotch_{name} {node} {node}_tank {NOTCH_INDUCTANCE:.12g}",
+            f"cnotch_{name} {node}_tank 0 {capacitance:.12g}"]
 
 
 INTEGRATE = {"int": (0, 1), "rst": (1, 0)}
@@ -100,16 +115,15 @@ INTEGRATE = {"int": (0, 1), "rst": (1, 0)}
 def control_script(vddd):
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # input and output conductance at each code, both paths together
+    # input and output conductance at each code, both paths together, from one operating point: the
+    # input is driven only at its own frequency and vg only at the other, a decade apart, since ngspice
+    # gives a single point for ac lin 2
     lines += set_banks([INTEGRATE, INTEGRATE], vddd)
+    lines += set_sources(notched=1)
     for code in characterised_codes():
         lines += set_codes((code, code), vddd)
-        lines += set_sources(emf=1)
-        lines += [f"ac lin 1 {CONDUCTANCE_FREQUENCY:g} {CONDUCTANCE_FREQUENCY:g}",
-                  f"wrdata input_{code}.txt v(vin) i(vsense_a) i(vsense_b) v(in_a) v(in_b)"]
-        lines += set_sources(vg=(1, 1))
-        lines += [f"ac lin 1 {VG_FREQUENCY:g} {VG_FREQUENCY:g}",
-                  f"wrdata vg_{code}.txt v(vg_a) v(vg_b)"]
+        lines += [f"ac dec 1 {CONDUCTANCE_FREQUENCY:g} {VG_FREQUENCY:g}",
+                  f"wrdata code_{code}.txt v(vin) i(vsense_a) i(vsense_b) v(in_a) v(in_b) v(vg_a) v(vg_b) v(drive_vg)"]
 
     # each bit alone, the other path at code 0, after both at code 0 for the off legs' feedthrough
     start, stop, per_decade = BIT_FREQUENCIES
@@ -125,9 +139,13 @@ def control_script(vddd):
             lines += [f"ac dec {per_decade} {start:g} {stop:g}",
                       f"wrdata bit_{path}{bit}.txt v(vin) v(xpath_{path}.xbank.vgp0) v(xpath_{path}.xbank.oap0)"]
 
+    # the integrator loop's own response, 1 A into each vg at code 0
+    lines += set_codes((0, 0), vddd)
+    lines += set_sources(vg=(1, 1))
+    lines += [f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata loop.txt {plates}"]
+
     # banks from the oa side with the amplifiers parked, one bank at a time, then none, and out with
     # every read off; the bootstrapped read switch has no defined on state in an operating point
-    lines += set_codes((0, 0), vddd)
     lines += set_sources()
     lines += [f"alter vpd dc = {vddd:g}", "alter @ioa_a[acmag] = 1", "alter @ioa_b[acmag] = 1"]
     for name, controls in (("bank0", {"int": (0, 1)}), ("bank1", {"int": (1, 0)}), ("none", {})):
@@ -154,6 +172,7 @@ def deck_text(header, netlist, path_copy, vddd, control, nodesets=()):
             f"rst{path}1 rst{path}0 ib_{path} pd vdda 0 vg_{path} oa_{path} eisfir_path",
             f"lhold_{path} oa_{path} vg_{path} {HOLD_INDUCTANCE:g}",
             f"ivg_{path} 0 vg_{path} dc 0 ac 0",
+            f"gvg_{path} 0 vg_{path} drive_vg 0 1",
             f"ioa_{path} 0 oa_{path} dc 0 ac 0",
         ]
     lines = [
@@ -174,7 +193,8 @@ def deck_text(header, netlist, path_copy, vddd, control, nodesets=()):
         "cref vcm 0 10n",
         "",
         "* source and vin",
-        f"vemf emf 0 dc {VCM} ac 0",
+        f"vemf emf_source 0 dc {VCM} ac 0",
+        "enotch_in emf emf_source drive_in 0 1",
         f"rsource emf vin {SOURCE_RESISTANCE:g}",
         "xwire_vin vin 0 cparasitic c=60f",
         "",
@@ -187,6 +207,10 @@ def deck_text(header, netlist, path_copy, vddd, control, nodesets=()):
         "xorst vcm out orst_on vdda 0 eisfir_bootsw",
         f"lout out vcm {HOLD_INDUCTANCE:g}",
         "iout 0 out dc 0 ac 0",
+        "",
+        "* excitations of the conductance runs, each shorted at the other's frequency",
+        *notch("in", "vnotch_in", VG_FREQUENCY),
+        *notch("vg", "vnotch_vg", CONDUCTANCE_FREQUENCY),
         "",
         *sources,
         "",
@@ -229,9 +253,13 @@ def run_ngspice(folder, deck, log):
 
 
 def starting_point(text):
-    """.nodeset lines from a printed operating point, the device models' own internal nodes left out."""
+    """.nodeset lines from a printed operating point, the device models' own internal nodes left out.
+
+    The ladders' switch drivers are left out too. They flip with the code, and held at their code-0 levels
+    they sent the operating points of codes 191, 239, 251 and 255 into gmin stepping."""
     values = re.findall(r"(?m)^([a-z0-9_.]+) = (\S+)$", text)
-    pairs = [(name, float(value)) for name, value in values if "#" not in name]
+    pairs = [(name, float(value)) for name, value in values
+             if "#" not in name and not re.search(r"\.xladder\.b[bt]\d$", name)]
     if len(pairs) < 100:
         raise ModelError(f"the starting operating point printed {len(pairs)} node voltages")
     return [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in pairs[start:start + 8])
@@ -290,12 +318,30 @@ def bank_capacitance(columns, node="out"):
     return (admittance.imag + 1 / (omega * HOLD_INDUCTANCE)) / omega
 
 
-def fit_lag(frequencies, response):
-    """Gain and delay of one bit's current against vin: the gain at the lowest frequency, the delay from
-    the slope of the unwrapped phase through the origin."""
-    phase = np.unwrap(np.angle(response))
-    delay = -np.sum(phase * frequencies) / np.sum(frequencies ** 2) / (2 * np.pi)
-    return abs(response[0]), delay
+def leg_response(frequencies, gain, delay, pole):
+    s = 2j * np.pi * np.asarray(frequencies)
+    return gain * np.exp(-s * delay) / (1 + s * pole)
+
+
+def fit_leg(frequencies, response, band=FIT_BAND):
+    """Gain, delay and pole of one bit's current against vin: the gain at the lowest frequency, delay and
+    pole by least squares over band, both held at or above zero so that the leg stays causal and rounded
+    to 1 ps."""
+    frequencies = np.asarray(frequencies)
+    gain = abs(response[0])
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    if inside.sum() < 3:
+        raise ModelError(f"fewer than 3 ac points from {band[0]:g} to {band[1]:g} Hz")
+
+    def misfit(times):
+        difference = (leg_response(frequencies[inside], gain, *(times * 1e-9)) - response[inside]) / gain
+        return np.concatenate([difference.real, difference.imag])
+
+    # several starts, because a leg with little droop has a shallow valley along delay plus pole
+    fits = [least_squares(misfit, [delay, pole], bounds=([0, 0], [1000, 1000]))
+            for delay in (2, 20, 50) for pole in (1, 20, 60)]
+    delay, pole = np.round(min(fits, key=lambda fit: fit.cost).x, 3)
+    return gain, delay * 1e-9, pole * 1e-9
 
 
 def measure(folder):
@@ -318,53 +364,66 @@ def measure(folder):
     codes = characterised_codes()
     base = {}
     for code in codes:
-        inputs = read_complex(folder / f"input_{code}.txt")
-        vg = read_complex(folder / f"vg_{code}.txt")
+        run = read_complex(folder / f"code_{code}.txt")
+        if not np.allclose(run["frequency"], [CONDUCTANCE_FREQUENCY, VG_FREQUENCY]):
+            raise ModelError(f"code {code} ran at other frequencies than {CONDUCTANCE_FREQUENCY:g} and {VG_FREQUENCY:g} Hz")
         for path in PATHS:
-            parameters[f"g_in_{path}_{code}"] = (inputs[f"i(vsense_{path})"][0] / inputs[f"v(in_{path})"][0]).real
-            admittance = 1 / vg[f"v(vg_{path})"][0]
+            parameters[f"g_in_{path}_{code}"] = (run[f"i(vsense_{path})"][0] / run[f"v(in_{path})"][0]).real
+            admittance = run["v(drive_vg)"][1] / run[f"v(vg_{path})"][1]
             if code == 0:
                 base[path] = admittance
             parameters[f"g_out_{path}_{code}"] = (admittance - base[path]).real
     for path in PATHS:
         parameters[f"r_vg_{path}"] = 1 / base[path].real
 
+    # each leg's current into vg: the bank's current less code 0's, divided by the loop's response relative
+    # to its lowest frequency. The loop acts on the sum of the legs after steering, and its peaking
+    # integrates out over a window, so it is left out of the legs.
     baseline = read_complex(folder / "bit_none.txt")
+    loop = read_complex(folder / "loop.txt")
+    frequencies = baseline["frequency"]
+    if not np.allclose(loop["frequency"], frequencies):
+        raise ModelError("the loop ran at other frequencies than code 0")
     for path in PATHS:
         capacitance = parameters[f"c_int_{path}0"]
 
         def current(run):
             plates = run[f"v(xpath_{path}.xbank.vgp0)"] - run[f"v(xpath_{path}.xbank.oap0)"]
-            return 2j * np.pi * run["frequency"] * capacitance * plates / run["v(vin)"]
+            return 2j * np.pi * run["frequency"] * capacitance * plates
 
+        closed = current(loop)
+        closed /= abs(closed[0])
         for bit in BITS:
             run = read_complex(folder / f"bit_{path}{bit}.txt")
-            frequencies = run["frequency"]
-            if not np.allclose(frequencies, baseline["frequency"]):
+            if not np.allclose(run["frequency"], frequencies):
                 raise ModelError(f"bit {bit} of path {path} ran at other frequencies than code 0")
-            leg = current(run) - current(baseline)
-            gain, delay = fit_lag(frequencies, leg)
+            leg = (current(run) / run["v(vin)"] - current(baseline) / baseline["v(vin)"]) / closed
+            gain, delay, pole = fit_leg(frequencies, leg)
             compression = 1 + parameters[f"g_out_{path}_{1 << bit}"] * parameters[f"r_vg_{path}"]
             parameters[f"gain_{path}{bit}"] = gain * compression
             parameters[f"lag_{path}{bit}"] = delay
-            parameters[f"fit_{path}{bit}"] = residual(frequencies, leg, gain, delay)
+            parameters[f"pole_{path}{bit}"] = pole
+            parameters[f"fit_{path}{bit}"] = residual(frequencies, leg, gain, delay, pole)
     return parameters
 
 
-def residual(frequencies, response, gain, delay):
-    fitted = gain * np.exp(-2j * np.pi * frequencies * delay)
-    return float(np.max(np.abs(response - fitted)) / gain)
+def residual(frequencies, response, gain, delay, pole, band=FIT_BAND):
+    """Largest departure of the fitted leg from its ac run over band, relative to its gain."""
+    inside = (frequencies >= band[0]) & (frequencies <= band[1])
+    fitted = leg_response(frequencies[inside], gain, delay, pole)
+    return float(np.max(np.abs(response[inside] - fitted)) / gain)
 
 
 # parameter file of the model
 
 def ideal_parameters(section_lag=0.0, resistance=100e3):
-    """The window as an ideal staircase: binary legs, every leg's lag (7 - b) sections, no compression."""
+    """The window as an ideal staircase: binary legs, every leg's lag (7 - b) sections, no pole, no compression."""
     parameters = {}
     for path in PATHS:
         for bit in BITS:
             parameters[f"gain_{path}{bit}"] = (1 << bit) / 256 / resistance
             parameters[f"lag_{path}{bit}"] = (7 - bit) * section_lag
+            parameters[f"pole_{path}{bit}"] = 0.0
         parameters[f"r_vg_{path}"] = 0.0
         for bank in (0, 1):
             parameters[f"c_on_{path}{bank}"] = 22e-12
@@ -375,12 +434,13 @@ def ideal_parameters(section_lag=0.0, resistance=100e3):
 
 
 def parameter_text(parameters):
-    lines = ["eisfir_model 1"]
+    lines = ["eisfir_model 2"]
     try:
         for path in PATHS:
             for bit in BITS:
                 lines.append(f"gain_{path}{bit} {parameters[f'gain_{path}{bit}']:.9e}")
                 lines.append(f"lag_{path}{bit} {parameters[f'lag_{path}{bit}']:.9e}")
+                lines.append(f"pole_{path}{bit} {parameters[f'pole_{path}{bit}']:.9e}")
             lines.append(f"r_vg_{path} {parameters[f'r_vg_{path}']:.9e}")
             for bank in (0, 1):
                 lines.append(f"c_on_{path}{bank} {parameters[f'c_on_{path}{bank}']:.9e}")
@@ -518,6 +578,7 @@ def printed(parameters):
         for bit in BITS:
             lines.append(f"leg_{path}{bit}_us = {parameters[f'gain_{path}{bit}'] * 1e6:.6g}")
             lines.append(f"lag_{path}{bit}_ns = {parameters[f'lag_{path}{bit}'] * 1e9:.4g}")
+            lines.append(f"pole_{path}{bit}_ns = {parameters[f'pole_{path}{bit}'] * 1e9:.4g}")
             lines.append(f"fit_error_{path}{bit}_pct = {parameters[f'fit_{path}{bit}'] * 100:.3g}")
         lines.append(f"r_vg_{path}_ohm = {parameters[f'r_vg_{path}']:.5g}")
         for bank in (0, 1):

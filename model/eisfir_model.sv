@@ -26,15 +26,22 @@ module eisfir_model #(
   // parameters per path (0 = a, 1 = b), times in ns
   real gain [0:1][0:7];
   real lag [0:1][0:7];
+  real pole [0:1][0:7];
   real r_vg [0:1];
   real c_on [0:1][0:1];
   real g_in [0:1][0:255];
   real compression [0:1][0:255];
   bit  known [0:1][0:255];
 
-  // vin - vcm and its running integral at the sample times
+  // one step of each leg's pole, legs numbered 8 p + b
+  real decay [0:15];
+  real carry [0:15];
+  real ramp [0:15];
+
+  // vin - vcm, its running integral and the legs' filtered nodes at the sample times, 16 nodes a slot
   real volts [0:HISTORY-1];
   real integral [0:HISTORY-1];
+  real filtered [0:16*HISTORY-1];
   int  newest = -1;
   int  slot = HISTORY - 1;
   real first_time;
@@ -74,8 +81,8 @@ module eisfir_model #(
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "eisfir_model: cannot read %s", path);
     count = $fscanf(file, "%s %d\n", name, code);
-    if (count != 2 || name != "eisfir_model" || code != 1)
-      $fatal(1, "eisfir_model: %s is not a parameter file of version 1", path);
+    if (count != 2 || name != "eisfir_model" || code != 2)
+      $fatal(1, "eisfir_model: %s is not a parameter file of version 2", path);
 
     for (int p = 0; p < 2; p++) begin
       string side;
@@ -83,6 +90,10 @@ module eisfir_model #(
       for (int b = 0; b < 8; b++) begin
         gain[p][b] = scalar($sformatf("gain_%s%0d", side, b), 1);
         lag[p][b] = scalar($sformatf("lag_%s%0d", side, b), 0) * 1e9;
+        pole[p][b] = scalar($sformatf("pole_%s%0d", side, b), 0) * 1e9;
+        decay[8 * p + b] = pole[p][b] > 0.0 ? $exp(-STEP / pole[p][b]) : 0.0;
+        ramp[8 * p + b] = 1.0 - (1.0 - decay[8 * p + b]) * pole[p][b] / STEP;
+        carry[8 * p + b] = 1.0 - decay[8 * p + b] - ramp[8 * p + b];
       end
       r_vg[p] = scalar($sformatf("r_vg_%s", side), 0);
       for (int bank = 0; bank < 2; bank++)
@@ -114,35 +125,63 @@ module eisfir_model #(
     return g_in[p][code];
   endfunction
 
-  // integral of vin - vcm from the first sample to time t, vin linear between samples
-  function automatic real integral_at(input real t);
-    real position, fraction;
+  // history slots either side of the time last located
+  int here, next;
+
+  // fraction of a step by which time t lies past slot here, negative before the first sample
+  function automatic real locate(input real t);
+    real position;
     int index;
-    int here, next;
     position = (t - first_time) / STEP;
-    if (position < 0.0) return 0.0;
+    if (position < 0.0) return -1.0;
     index = int'($floor(position));
     if (index >= newest) index = newest - 1;
     if (index < 0 || newest - index >= HISTORY)
       $fatal(1, "eisfir_model: %.3f ns is outside the history", t);
-    fraction = position - index;
     here = index % HISTORY;
     next = (index + 1) % HISTORY;
+    return position - index;
+  endfunction
+
+  // integral of vin - vcm from the first sample to time t, vin linear between samples
+  function automatic real integral_at(input real t);
+    real fraction;
+    fraction = locate(t);
+    if (fraction < 0.0) return 0.0;
     return integral[here] + STEP * 1e-9 * (fraction * volts[here]
                                           + 0.5 * fraction * fraction * (volts[next] - volts[here]));
   endfunction
 
-  // leg b carries gain times its series node, which follows vin by its lag; steering only picks the bank
+  // filtered node of leg b at time t, carried exactly from the slot before with vin linear
+  function automatic real filtered_at(input int p, input int b, input real t);
+    real fraction, share;
+    int leg;
+    fraction = locate(t);
+    if (fraction < 0.0) return 0.0;
+    share = 1.0 - $exp(-fraction * STEP / pole[p][b]);
+    leg = 16 * here + 8 * p + b;
+    return filtered[leg] + share * (volts[here] - filtered[leg])
+           + (fraction - share * pole[p][b] / STEP) * (volts[next] - volts[here]);
+  endfunction
+
+  // leg b carries gain times its series node y, which is vin - vcm (x) delayed by the leg's lag and
+  // passed through its pole (pole dy/dt = x - y), so the integral of y is that of x less pole times the
+  // change of y. Steering only picks the bank.
   task automatic close_segment(input real finish);
     for (int p = 0; p < 2; p++) begin
       logic [7:0] code;
-      real current;
+      real current, early, late;
       code = active_code[p];
       if (!active_pd && !$isunknown(code) && code != 0 && !$isunknown(active_int[p]) && active_int[p] != 0) begin
         current = 0.0;
         for (int b = 0; b < 8; b++)
-          if (code[b])
-            current += gain[p][b] * (integral_at(finish - lag[p][b]) - integral_at(segment_start - lag[p][b]));
+          if (code[b]) begin
+            early = segment_start - lag[p][b];
+            late = finish - lag[p][b];
+            current += gain[p][b] * (integral_at(late) - integral_at(early));
+            if (pole[p][b] > 0.0)
+              current -= gain[p][b] * pole[p][b] * 1e-9 * (filtered_at(p, b, late) - filtered_at(p, b, early));
+          end
         current *= compression[p][code];
         if (active_int[p][0]) charge[p][0] += current;
         else charge[p][1] += current;
@@ -168,8 +207,8 @@ module eisfir_model #(
 
   // one sample every STEP, half a step after the grid on which the controls change
   task automatic sample();
-    real now, volts_now;
-    int last;
+    real now, volts_now, volts_last;
+    int last, row, last_row;
     logic [1:0] read [0:1];
     logic [1:0] clear [0:1];
     now = $realtime;
@@ -180,8 +219,32 @@ module eisfir_model #(
     if (newest == 0) begin
       first_time = now;
       integral[slot] = 0.0;
-    end else
+      for (int leg = 0; leg < 16; leg++) filtered[16 * slot + leg] = volts_now;
+    end else begin
       integral[slot] = integral[last] + HALF_STEP * (volts[last] + volts_now);
+
+      // each pole exactly, the node linear over the step; written out leg by leg, since Icarus runs a
+      // loop here at about half the speed, and this is most of the model's time
+      volts_last = volts[last];
+      row = 16 * slot;
+      last_row = 16 * last;
+      filtered[row] = decay[0] * filtered[last_row] + carry[0] * volts_last + ramp[0] * volts_now;
+      filtered[row + 1] = decay[1] * filtered[last_row + 1] + carry[1] * volts_last + ramp[1] * volts_now;
+      filtered[row + 2] = decay[2] * filtered[last_row + 2] + carry[2] * volts_last + ramp[2] * volts_now;
+      filtered[row + 3] = decay[3] * filtered[last_row + 3] + carry[3] * volts_last + ramp[3] * volts_now;
+      filtered[row + 4] = decay[4] * filtered[last_row + 4] + carry[4] * volts_last + ramp[4] * volts_now;
+      filtered[row + 5] = decay[5] * filtered[last_row + 5] + carry[5] * volts_last + ramp[5] * volts_now;
+      filtered[row + 6] = decay[6] * filtered[last_row + 6] + carry[6] * volts_last + ramp[6] * volts_now;
+      filtered[row + 7] = decay[7] * filtered[last_row + 7] + carry[7] * volts_last + ramp[7] * volts_now;
+      filtered[row + 8] = decay[8] * filtered[last_row + 8] + carry[8] * volts_last + ramp[8] * volts_now;
+      filtered[row + 9] = decay[9] * filtered[last_row + 9] + carry[9] * volts_last + ramp[9] * volts_now;
+      filtered[row + 10] = decay[10] * filtered[last_row + 10] + carry[10] * volts_last + ramp[10] * volts_now;
+      filtered[row + 11] = decay[11] * filtered[last_row + 11] + carry[11] * volts_last + ramp[11] * volts_now;
+      filtered[row + 12] = decay[12] * filtered[last_row + 12] + carry[12] * volts_last + ramp[12] * volts_now;
+      filtered[row + 13] = decay[13] * filtered[last_row + 13] + carry[13] * volts_last + ramp[13] * volts_now;
+      filtered[row + 14] = decay[14] * filtered[last_row + 14] + carry[14] * volts_last + ramp[14] * volts_now;
+      filtered[row + 15] = decay[15] * filtered[last_row + 15] + carry[15] * volts_last + ramp[15] * volts_now;
+    end
     volts[slot] = volts_now;
 
     if (edge_pending) begin

@@ -57,11 +57,12 @@ module eisfir_model_tb;
   real cosine [0:LANES-1];
   real turn_sine [0:LANES-1];
   real turn_cosine [0:LANES-1];
+  real amplitude [0:LANES-1];
   int  playing = -1;
 
   task automatic restart();
     int slot;
-    real turn, start;
+    real turn, start, boost;
     slot = (window - 2) / 2;
     for (int lane = 0; lane < LANES; lane++) begin
       turn = TWO_PI * frequency[lane][slot] * STEP * 1e-9;
@@ -70,6 +71,11 @@ module eisfir_model_tb;
       turn_cosine[lane] = $cos(turn);
       sine[lane] = $sin(start);
       cosine[lane] = $cos(start);
+
+      // the model joins its samples by straight lines, which passes a tone at sinc^2(turn / 2), so the
+      // tone is raised by as much and a coarse step measures the same window
+      boost = turn / 2 / $sin(turn / 2);
+      amplitude[lane] = FULL_SCALE * boost * boost;
     end
     playing = window;
   endtask
@@ -89,7 +95,7 @@ module eisfir_model_tb;
             sine[lane] = next;
           end
         for (int lane = 0; lane < LANES; lane++)
-          emf[lane] = VCM + FULL_SCALE * (window % 2 == 0 ? sine[lane] : cosine[lane]);
+          emf[lane] = VCM + amplitude[lane] * (window % 2 == 0 ? sine[lane] : cosine[lane]);
       end else if (playing != -1) begin
         for (int lane = 0; lane < LANES; lane++) emf[lane] = VCM;
         playing = -1;

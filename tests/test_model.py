@@ -59,7 +59,23 @@ def test_compression_shapes_the_window(tmp_path):
     assert abs(rejection(parameters, [100e3], tmp_path)[100e3] - 47.97) > 0.1
 
 
-@pytest.mark.parametrize("name", ["gain_a2", "lag_b4", "c_on_a1"])
+def test_pole_of_a_single_leg(tmp_path):
+    tones = [300e3, 1.5e6, 4.5e6]
+    parameters = model.ideal_parameters()
+    for path in model.PATHS:
+        for bit in range(7):
+            parameters[f"gain_{path}{bit}"] = 1e-30
+    plain = model.run_model(parameters, tones, tmp_path / "plain")
+    parameters["pole_a7"] = 50e-9
+    filtered = model.run_model(parameters, tones, tmp_path / "pole")
+
+    # sine phase is the real part and cosine the imaginary, so the window sees the conjugate of the leg
+    for tone in tones:
+        expected = 1 / (1 - 2j * math.pi * tone * 50e-9)
+        assert abs(filtered[tone] / plain[tone] - expected) < 2e-3 * abs(expected)
+
+
+@pytest.mark.parametrize("name", ["gain_a2", "lag_b4", "pole_a6", "c_on_a1"])
 def test_wrong_sign_fails(tmp_path, name):
     parameters = model.ideal_parameters(9.4e-9)
     parameters[name] = -abs(parameters[name]) - 1e-12
@@ -108,13 +124,30 @@ def test_worst_point_in_both_orders():
 
 # block runs
 
-def test_fit_of_a_known_lag():
+def test_fit_of_a_known_leg():
     frequencies = np.geomspace(10e3, 5e6, 28)
-    gain, delay = model.fit_lag(frequencies, 3.9e-8 * np.exp(-2j * np.pi * frequencies * 65e-9))
-    assert gain == pytest.approx(3.9e-8, rel=1e-3)
-    assert delay == pytest.approx(65e-9, rel=1e-3)
-    gain, delay = model.fit_lag(frequencies, 3.9e-8 * np.exp(-2j * np.pi * frequencies * 130e-9))
-    assert delay == pytest.approx(130e-9, rel=1e-3)
+    for delay, pole in ((65e-9, 0.0), (130e-9, 0.0), (17e-9, 39e-9), (0.0, 58e-9)):
+        response = 3.9e-8 * np.exp(-2j * np.pi * frequencies * delay) / (1 + 2j * np.pi * frequencies * pole)
+        gain, found_delay, found_pole = model.fit_leg(frequencies, response)
+        assert gain == pytest.approx(abs(response[0]), rel=1e-9)
+        assert found_delay == pytest.approx(delay, abs=0.1e-9)
+        assert found_pole == pytest.approx(pole, abs=0.1e-9)
+        assert model.residual(frequencies, response, gain, found_delay, found_pole) < 2e-3
+
+
+def test_fit_holds_the_leg_causal():
+    frequencies = np.geomspace(10e3, 5e6, 28)
+    response = np.exp(2j * np.pi * frequencies * 10e-9)
+    _, delay, pole = model.fit_leg(frequencies, response)
+    assert delay >= 0 and pole >= 0
+
+
+def test_notch_shorts_its_frequency():
+    lines = model.notch("vg", "vnotch_vg", model.CONDUCTANCE_FREQUENCY)
+    inductance = float(lines[2].split()[-1])
+    capacitance = float(lines[3].split()[-1])
+    assert 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) == pytest.approx(model.CONDUCTANCE_FREQUENCY, rel=1e-10)
+    assert model.VG_FREQUENCY == 10 * model.CONDUCTANCE_FREQUENCY
 
 
 def test_bank_capacitance():
