@@ -6,25 +6,33 @@ import numpy as np
 from .samples import strobed
 from .wave import WaveError, column, crossings, read, run_command
 
-# path A's windows in order: two zero-input windows (banks 0 and 1), then each tone in
-# sine phase on bank 0 and cosine phase on bank 1, then bank 0 at zero input again.
-# the first window follows the wake with no code change at its start, and its offset differs
-# from the later windows' by 0.09 to 0.15 mV, so bank 0's reference is the last window alone.
+# path A's windows: zero input on the first three, then each tone in sine phase on bank 1 and cosine
+# phase on bank 0. window 0 is the first after the wake, with no code change at its start, and its
+# offset differs from the later windows' by 0.09 to 0.15 mV, so the zero references are window 2
+# for bank 0 and window 1 for bank 1.
 TONES = (10e3, 100e3, 300e3, 1.5e6)
-WINDOWS = 3 + 2 * len(TONES)
+ZERO_WINDOWS = 3
+REFERENCE = {0: 2, 1: 1}
+
+# path B's windows 0 and 1 lie wholly in the zero input. its bank 0 has no other zero-input window
+# in this record, so offset_b0_mv comes from the first window after the wake.
+PATH_B_WINDOWS = 2
 
 
-def magnitudes(values):
+def window_count(tones=TONES):
+    return ZERO_WINDOWS + 2 * len(tones)
+
+
+def magnitudes(values, tones=TONES):
     """Window responses of path A, zero-input samples of their bank subtracted, sine and cosine by root-sum-square."""
     values = np.asarray(values, float)
-    if len(values) != WINDOWS:
-        raise WaveError(f"{len(values)} path A windows, {WINDOWS} expected")
-    zero = {0: values[-1], 1: values[1]}
+    if len(values) != window_count(tones):
+        raise WaveError(f"{len(values)} path A windows, {window_count(tones)} expected")
     found = {}
-    for index, tone in enumerate(TONES):
-        sine = values[2 + 2 * index] - zero[0]
-        cosine = values[3 + 2 * index] - zero[1]
-        found[tone] = float(np.hypot(sine, cosine))
+    for index, tone in enumerate(tones):
+        sine, cosine = ZERO_WINDOWS + 2 * index, ZERO_WINDOWS + 2 * index + 1
+        found[tone] = float(np.hypot(values[sine] - values[REFERENCE[sine % 2]],
+                                     values[cosine] - values[REFERENCE[cosine % 2]]))
     return found
 
 
@@ -37,25 +45,49 @@ def rejection(found, reference=TONES[0]):
     return each[worst], worst, each
 
 
-def check_alignment(columns, vddd, vcm=0.6, full=0.125, tolerance=5e-3):
+def check_alignment(columns, vddd, tones=TONES, vcm=0.6, full=0.125, tolerance=5e-3):
     """The stimulus must open each tone on path A's bank swap: compare the EMF 20 ns into each window
     with the tone's own start."""
+    count = window_count(tones)
     time, emf, bank0 = column(columns, "time"), column(columns, "emf"), column(columns, "inta0")
     rises = crossings(time, bank0, vddd / 2, rising=True)
     falls = crossings(time, bank0, vddd / 2, rising=False)
-    starts = sorted([*rises, *falls[falls > rises[0]]])[:WINDOWS] if len(rises) else []
-    if len(starts) < WINDOWS:
-        raise WaveError(f"path A swapped banks {len(starts)} times, {WINDOWS} are needed")
-    expected = [0.0, 0.0]
-    for tone in TONES:
+    starts = sorted([*rises, *falls[falls > rises[0]]])[:count] if len(rises) else []
+    if len(starts) < count:
+        raise WaveError(f"path A swapped banks {len(starts)} times, {count} are needed")
+    expected = [0.0] * ZERO_WINDOWS
+    for tone in tones:
         phase = 2 * np.pi * tone * 20e-9
         expected += [np.sin(phase), np.cos(phase)]
-    expected.append(0.0)
     for index, (start, value) in enumerate(zip(starts, expected)):
         seen = np.interp(start + 20e-9, time, emf) - vcm
         if abs(seen - full * value) > tolerance:
             raise WaveError(f"window {index} opens at {start * 1e6:.3f} us with {seen * 1e3:.1f} mV of tone, "
                             f"{full * value * 1e3:.1f} mV expected")
+
+
+def path_windows(columns, vddd, path, count):
+    """The first held samples of one path, in window order, with vcm at their strobes."""
+    time, vcm = column(columns, "time"), column(columns, "vcm")
+    found = [sample for sample in strobed(columns, vddd) if sample.path == path][:count]
+    banks = [sample.bank for sample in found]
+    if banks != [index % 2 for index in range(count)]:
+        raise WaveError(f"path {'AB'[path]}'s first {count} windows came on banks {banks}")
+    values = [sample.value for sample in found]
+    levels = [float(np.interp(sample.time, time, vcm)) for sample in found]
+    return values, levels
+
+
+def offsets(columns, vddd):
+    """Each bank's zero-input held sample in mV above vcm."""
+    a_values, a_vcm = path_windows(columns, vddd, 0, ZERO_WINDOWS)
+    b_values, b_vcm = path_windows(columns, vddd, 1, PATH_B_WINDOWS)
+    found = {}
+    for bank in (0, 1):
+        window = REFERENCE[bank]
+        found[f"a{bank}"] = 1e3 * (a_values[window] - a_vcm[window])
+        found[f"b{bank}"] = 1e3 * (b_values[bank] - b_vcm[bank])
+    return dict(sorted(found.items()))
 
 
 def main(argv=None):
@@ -65,14 +97,14 @@ def main(argv=None):
     options = parser.parse_args(argv)
     columns = read(options.wave)
     check_alignment(columns, options.vddd)
-    path_a = [sample for sample in strobed(columns, options.vddd) if sample.path == 0]
-    banks = [sample.bank for sample in path_a]
-    if banks[:WINDOWS] != [index % 2 for index in range(WINDOWS)]:
-        raise WaveError(f"path A's banks came in the order {banks[:WINDOWS]}")
-    worst, tone, each = rejection(magnitudes([sample.value for sample in path_a[:WINDOWS]]))
+    values, _ = path_windows(columns, options.vddd, 0, window_count())
+    worst, tone, each = rejection(magnitudes(values))
+    zero = offsets(columns, options.vddd)
     for frequency, value in each.items():
         print(f"rejection_{frequency / 1e3:g}k_db = {value:.2f}")
     print(f"rejection_db = {worst:.2f}")
+    for bank, value in zero.items():
+        print(f"offset_{bank}_mv = {value:.3f}")
     return 0
 
 

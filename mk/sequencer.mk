@@ -1,7 +1,7 @@
 PYTHON ?= python3
 
 SEQUENCER_RTL := rtl/eisfir_seq.sv rtl/eisfir_window.svh
-VECTOR_SETS := stopband image power powerdown
+VECTOR_SETS := stopband agreement image power powerdown
 VECTOR_FILES := $(VECTOR_SETS:%=build/vectors/%.inc)
 SEQUENCER_OUTPUTS := build/eisfir_seq.vvp build/eisfir_seq_record.vvp $(VECTOR_FILES)
 
@@ -31,6 +31,9 @@ VECTORS = $(PYTHON) -m eisfir.vectors --recorder build/eisfir_seq_record.vvp
 
 build/vectors/stopband.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
 	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 245
+
+build/vectors/agreement.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
+	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 153
 
 build/vectors/image.inc: build/eisfir_seq_record.vvp eisfir/vectors.py
 	$(VECTORS) $@ --rst-release 0.3 --en-rise 0.5 --cont 1 --stop 115

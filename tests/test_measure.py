@@ -64,11 +64,12 @@ def test_garbled_and_missing_waves_fail():
 
 
 def window_values(reference, others, zero=(0.61, 0.59)):
-    """Path A window samples for the stopband order: zero, zero, then sine and cosine of each tone, then zero."""
-    values = [zero[0], zero[1]]
+    """Path A window samples in the stopband order: zero on banks 0, 1 and 0, then each tone in sine phase
+    on bank 1 and cosine phase on bank 0."""
+    values = [zero[0], zero[1], zero[0]]
     for magnitude, phase in [reference, *others]:
-        values += [zero[0] + magnitude * np.sin(phase), zero[1] + magnitude * np.cos(phase)]
-    return values + [zero[0]]
+        values += [zero[1] + magnitude * np.sin(phase), zero[0] + magnitude * np.cos(phase)]
+    return values
 
 
 def test_stopband_rejection_known_answer():
@@ -79,12 +80,14 @@ def test_stopband_rejection_known_answer():
     assert worst == pytest.approx(40.0, abs=1e-6) and tone == 100e3
 
 
-def test_stopband_reference_is_the_last_zero_window():
+def test_stopband_references_skip_the_first_window():
     values = window_values((0.2, 0.4), [(0.002, 1.0), (0.0002, 2.0), (0.001, 0.1)])
     shifted = [values[0] + 0.0005] + values[1:]
     assert stopband.magnitudes(shifted) == pytest.approx(stopband.magnitudes(values))
-    moved = values[:-1] + [values[-1] + 0.0005]
-    assert stopband.magnitudes(moved)[100e3] != pytest.approx(stopband.magnitudes(values)[100e3])
+    for window in (1, 2):
+        moved = list(values)
+        moved[window] += 0.0005
+        assert stopband.magnitudes(moved)[100e3] != pytest.approx(stopband.magnitudes(values)[100e3])
 
 
 def test_stopband_picks_the_worst_in_either_order():
@@ -101,7 +104,7 @@ def test_stopband_subtracts_each_bank_zero():
 
 def test_stopband_needs_every_window():
     with pytest.raises(WaveError):
-        stopband.magnitudes([0.6] * (stopband.WINDOWS - 1))
+        stopband.magnitudes([0.6] * (stopband.window_count() - 1))
 
 
 def test_image_known_answer_and_order():
