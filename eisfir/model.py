@@ -35,10 +35,7 @@ FIT_BAND = (100e3, 5e6)
 
 # model sweep
 REFERENCE = 10e3
-SWEEP_SPACING = 50e3
-REFINE_SPAN = 25e3
-REFINE_POINTS = 11
-REFINE_PEAKS = 3
+SEARCH_SPACING = 500.0
 STEP_NS = 20.0
 NGSPICE_TIMEOUT = 600
 ICARUS_TIMEOUT = 300
@@ -533,19 +530,37 @@ def relative_magnitudes(parameters, frequencies, folder, reference=REFERENCE, **
     return {frequency: abs(responses[float(frequency)]) / base for frequency in frequencies}
 
 
-def sweep(parameters, folder, spacing=SWEEP_SPACING, **options):
-    """Rejection over the band on a grid, refined around its worst sidelobes: (rejection dB, worst Hz, each)."""
-    grid = sorted({*window.band_grid(spacing), 112e3})
-    found = relative_magnitudes(parameters, grid, pathlib.Path(folder) / "sweep", **options)
-    levels = [found[frequency] for frequency in grid]
-    peaks = [grid[index] for index in range(len(grid))
-             if levels[index] >= max(levels[max(index - 1, 0):index + 2])]
-    fine = set()
-    for peak in sorted(peaks, key=found.get, reverse=True)[:REFINE_PEAKS]:
-        low, high = max(window.BAND[0], peak - REFINE_SPAN), min(window.BAND[1], peak + REFINE_SPAN)
-        fine |= {round(value, 3) for value in np.linspace(low, high, REFINE_POINTS)} - set(found)
-    if fine:
-        found.update(relative_magnitudes(parameters, sorted(fine), pathlib.Path(folder) / "refine", **options))
+def estimate(parameters, frequencies, path="a"):
+    """Path A's window response from the same parameters in the frequency domain: each clock's code
+    through its legs' gains, delays, poles and compression, integrated over the clock. It leaves out
+    the loading of vin, so it only guides the search for sidelobes."""
+    omega = 2 * np.pi * np.atleast_1d(np.asarray(frequencies, float))
+    legs = [leg_response(omega / (2 * np.pi), parameters[f"gain_{path}{bit}"], parameters[f"lag_{path}{bit}"],
+                         parameters[f"pole_{path}{bit}"]) for bit in BITS]
+    step = 1 / window.CLOCK
+    clock = (np.exp(1j * omega * step) - 1) / (1j * omega)
+    total = np.zeros_like(omega, dtype=complex)
+    for index, code in enumerate(window.read_table()):
+        if not code:
+            continue
+        compression = 1 / (1 + parameters[f"g_out_{path}_{code}"] * parameters[f"r_vg_{path}"])
+        current = sum(legs[bit] for bit in BITS if code >> bit & 1)
+        total += compression * current * np.exp(1j * omega * index * step) * clock
+    return total
+
+
+def candidates(parameters, spacing=SEARCH_SPACING):
+    """Every sidelobe peak of the estimate over the band, with the band's edges and 112 kHz."""
+    grid = window.band_grid(spacing)
+    levels = np.abs(estimate(parameters, grid))
+    peaks = [grid[index] for index in range(1, len(grid) - 1)
+             if levels[index] >= levels[index - 1] and levels[index] >= levels[index + 1]]
+    return sorted({round(float(value), 3) for value in (*peaks, *window.BAND, 112e3)})
+
+
+def sweep(parameters, folder, **options):
+    """Rejection over the band from the model at every sidelobe peak: (rejection dB, worst Hz, each)."""
+    found = relative_magnitudes(parameters, candidates(parameters), pathlib.Path(folder) / "sweep", **options)
     return stopband.rejection({REFERENCE: 1.0, **found}, REFERENCE)
 
 

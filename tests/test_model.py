@@ -31,6 +31,27 @@ def test_lag_of_the_low_legs(tmp_path):
     assert found[2.09e6] < min(found[1.5e6], found[2.04e6], found[2.14e6])
 
 
+def test_search_finds_the_worst_sidelobe(tmp_path):
+    parameters = model.ideal_parameters(9.4e-9)
+    found = model.candidates(parameters)
+    assert 112e3 in found and 100e3 in found and 4.5e6 in found
+    assert any(abs(value - 2.089e6) <= 1e3 for value in found)
+    worst, where, _ = model.sweep(parameters, tmp_path)
+    assert worst == pytest.approx(45.06, abs=0.1)
+    assert where == pytest.approx(2.089e6, abs=2e3)
+
+
+def test_estimate_follows_the_model(tmp_path):
+    parameters = model.ideal_parameters(9.4e-9)
+    parameters.update(pole_a1=30e-9, pole_a4=12e-9)
+    tones = [300e3, 1.07e6, 2.09e6]
+    simulated = rejection(parameters, tones, tmp_path)
+    reference = abs(model.estimate(parameters, [model.REFERENCE])[0])
+    for tone in tones:
+        estimated = -20 * math.log10(abs(model.estimate(parameters, [tone])[0]) / reference)
+        assert estimated == pytest.approx(simulated[tone], abs=0.1)
+
+
 def test_step_four_times_smaller(tmp_path):
     parameters = model.ideal_parameters(9.4e-9)
     tones = [2.09e6, 4.5e6]
