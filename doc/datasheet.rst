@@ -125,7 +125,7 @@ The figures are from the clean-clone CI run of commit 7da8842 on this machine (s
      -
      -
 
-The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is about 9 dB below the 67.0 dB that the first whole-macro run gave at typical with the first switch and the ladder's schematic. The residual against the fitted tone wanders by about 0.1 mV over the record, and the first two samples after the wake carry -0.44 and -0.30 mV at typical. Without the first sample the typical record gives 61.1 dB. The cause of the wander was not found. The six image samples give 59.81, 64.09, 64.73, 65.18, 62.27 and 63.85 dB, with path-and-bank gains of 1.5521 to 1.5588. Sample 6, which stopped at the wake edge in the previous CI run, ran through once the bench's common mode rose with the supply (failure note on the transient tolerance and the simulation budget). The first wake after power-up uses up to 59% of the 0.5% bound, against at most 30% for the second wake. Only the first wake starts from the power-up state of the bank plates (design review, finding 35).
+The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is about 9 dB below the 67.0 dB that the first whole-macro run gave at typical with the first switch and the ladder's schematic. The residual against the fitted tone wanders by about 0.1 mV over the record, and the first two samples after the wake carry -0.44 and -0.30 mV at typical. Without the first sample the typical record gives 61.1 dB. The cause of the wander was not found. The six image samples give 59.81, 64.09, 64.73, 65.18, 62.27 and 63.85 dB, with path-and-bank gains of 1.5521 to 1.5588. Sample 6, which stopped at the wake edge in the previous CI run, ran through once the bench's common mode rose with the supply (failure note on the transient tolerance and the simulation budget). The first wake after power-up uses up to 59% of the 0.5% bound, against at most 30% for the second wake. Only the first wake starts from the power-up state of the bank plates (design review, finding 45).
 
 Stopband per tone, each from one window in sine and cosine phase less that bank's zero-input sample, against a full-scale 10 kHz tone:
 

@@ -16,7 +16,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - A window optimised from 95 kHz kept 44.1 dB after 8-bit rounding, and the stopband budget then summed to -39.3 dB.
      - serious
      - Band edge at 100 kHz, LP bound 47.4 dB, 46.7 dB after a rounding search. Budget restated to -42.0 dB.
-     - ``tests/test_window.py`` asserts the rounded table's rejection; stopband_model (*not built*)
+     - ``tests/test_window.py`` asserts the rounded table's rejection; stopband_model
    * - 2
      - The first frame strobes banks without a complete window (path B bank 1 at n = 54 holds half a window).
      - serious
@@ -41,12 +41,12 @@ The architecture was reviewed before design work by working concrete cases throu
      - The integrator's virtual ground compresses the ladder current by 1.9% at code 255 with 3 MHz of GBW.
      - serious
      - GBW of 6 MHz or more. The model takes per-code conductance from the ladder, amplifier and bank together.
-     - ota bench (GBW); agreement and stopband_model (*not built*)
+     - ota bench (GBW); agreement and stopband_model
    * - 7
      - 100 kHz sat on a steep slope near a null, so any unmodelled residual broke the agreement row.
      - serious
      - 100 kHz is now the band edge. The model carries vg compression, ladder conductance and coupling through vin.
-     - agreement (*not built*)
+     - agreement
    * - 8
      - The CPU budget was three times low for 400 to 550 PSP devices.
      - serious
@@ -66,12 +66,12 @@ The architecture was reviewed before design work by working concrete cases throu
      - The planted ladder fault moved the model only for bits 4 to 7, and a drawn ladder hides schematic slips from the model.
      - serious
      - The model-moving fault crosses code bits 7 and 6 at the ladder in the path netlist.
-     - fault crossed_code_bits on stopband_model (*not built*)
+     - fault crossed_code_bits on model_nominal, the model at each corner without mismatch
    * - 12
      - Make-before-break with 2 ns of control skew shares charge between banks and between out reset and a read.
      - serious
      - Break-before-make inside the bank across both banks of a path, and inside the core between orst and every read.
-     - image bench; a recorded run with 2 ns of skew (*not built*)
+     - image bench; a recorded run with 2 ns of skew (``make recorded``, one of its three runs stops, listed in ``signoff/pending``)
    * - 13
      - Control bits decoded from a counter can glitch.
      - serious
@@ -106,7 +106,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - rppd end capacitance at 1 um width drops the window to 41.2 dB near 4.5 MHz.
      - serious
      - Ladder units 0.5 um wide.
-     - stopband on the extracted ladder; stopband_model (*not built*)
+     - stopband on the extracted ladder; stopband_model
    * - 20
      - Read and strobe ended on the same edge.
      - minor
@@ -116,7 +116,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - vddd below vdda makes the analog blocks' input inverters leak.
      - minor
      - vddd and vdda come from one regulator, within 50 mV.
-     - a recorded run with vddd 60 mV low (*not built*)
+     - a recorded run with vddd 60 mV low (``make recorded``, its power run stops, listed in ``signoff/pending``)
    * - 22
      - A bootstrapped switch held on through OFF loses its boost.
      - minor
@@ -126,7 +126,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - Asynchronous en and rst_n, a burst counter compared for equality, and overload of one path moving vin for the other.
      - minor
      - Two-flop synchronisers, a burst end compared with at least, overload recovery recorded.
-     - logic_bench (*not built*); a recorded run at 150% of full scale (*not built*)
+     - logic_bench (*not built*); a recorded run at 150% of full scale (``make recorded``)
    * - 24
      - The sequencer fault is seen only if the logic bench derives path B's code itself.
      - minor
@@ -136,7 +136,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - 200 kohm ladder units delay the low legs and cost 1.4 to 1.9 dB near 2.1 MHz.
      - serious
      - Ladder units of 100 kohm at 0.5 um, banks of 21 pF.
-     - stopband_model (*not built*); stopband on the extracted ladder
+     - stopband_model; stopband on the extracted ladder
    * - 26
      - The sequencer in d_cosim costs 1.2 to 1.5 s a clock, so the longest run nears 30 minutes.
      - serious
@@ -146,7 +146,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - The transistor row's tones miss the window's worst points near 139 kHz, 1.07 MHz and 2.1 MHz.
      - minor
      - None in the row. The model row covers the whole band.
-     - stopband_model (*not built*)
+     - stopband_model
 
 Review of the first landed circuit
 ----------------------------------
@@ -176,12 +176,12 @@ The landed schematic macro was reviewed a second time from its netlists, benches
      - vg jumps at each code change and at a bank swap, and whether this is a gain error or an offset was not shown.
      - minor
      - Measured at slow_cold. The settling is an offset (0.04% of a window's charge). The static vg at full code is a code-dependent gain error of 2.0% that the model carries per code.
-     - vg probe run (``make probes``); stopband_model and agreement (*not built*)
+     - vg probe run (``make probes``); stopband_model and agreement
    * - 31
      - The schematic lost 6 to 8 dB at 1.5 MHz against the ideal staircase with no mechanism named.
      - minor
      - Found to be the ladder's own RC lag, set by the capacitance of the series dummies (about 9.4 ns from bit to bit). The model carries each bit's complex current.
-     - ladder_ac and ladder_tone probe runs; stopband on the extracted ladder; stopband_model (*not built*)
+     - ladder_ac and ladder_tone probe runs; stopband on the extracted ladder; stopband_model
    * - 32
      - wakeup printed 31.75 us at every corner, so its margin to the 0.5% bound was not seen.
      - minor
@@ -197,7 +197,100 @@ The landed schematic macro was reviewed a second time from its netlists, benches
      - minor
      - Not recovered. The stability bench prints the loop gain at every corner and crossing. The recorded function run at ss, 1.08 V and 85 C gives 57.62 dB, within the spread of the three corners.
      - stability (``loop_gain_db``); recorded function run at ss, 1.08 V, 85 C
+
+Review of the corners and ladder landing
+----------------------------------------
+
+The landed macro, with schematic blocks and the extracted ladder, was reviewed again from its netlists, benches and pending list, a profile of the function deck, the stopband deck's first windows at reltol 1e-3, 1e-4 and 1e-5, the ladder alone at zero input, and path A's bank edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 35
+     - At zero input the held sample sits 38.5 mV above vcm at typical, about 19% of the output range, and no figure named it. The ladder's steering gates put 0.98 pC a window into vg, rectified because a leg's share reaches vg only while it is steered there.
+     - serious
+     - The stopband bench prints each bank's zero-input output at every corner, and the datasheet gives them with the mechanism. Halving the offset is left to a later revision.
+     - stopband (``offset_a0_mv`` to ``offset_b1_mv``); datasheet
+   * - 36
+     - No figure had been shown converged in the transient tolerance. At reltol 1e-3 the offset came out 23% low and image runs stopped.
+     - serious
+     - Sign-off stays at reltol 1e-4 with gear. The stopband and function decks run at typical at reltol 1e-5 outside CI, and the datasheet gives how far each figure moves.
+     - ``make convergence`` (recorded run)
+   * - 37
+     - Runs start in the order of the rows, and the 2,700 s function runs started after the shorter rows, so the cores idled at the end of CI.
+     - serious
+     - The rows stand longest first, the logic and flow beside the long runs, the model's short runs last, and the ladder's configuration runs beside the macro's.
+     - CI's duration and CPU, recorded in the datasheet
+   * - 38
+     - function printed 57.6 dB because the first sample of each path after a wake errs by 0.2 to 0.3%. From the third sample on the same run gives 76.5 dB.
+     - serious
+     - The cause is found from runs and written in the note on the first window after a wake. The function bench prints the SNDR from the third sample on as well.
+     - function (``sndr_db`` and ``sndr_settled_db``); wakeup (each wake's first-sample error)
+
+Review of the model plan
+------------------------
+
+The model, its cost and the remaining work were reviewed by reading and with small numeric checks on the committed window table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - With bit b delayed by (7 - b) times 9.4 ns the committed table's worst point moves from 112 kHz (46.94 dB) to 2.09 MHz at 45.06 dB, 44.45 dB with 10.9 ns, so the 45 dB stretch misses.
+     - minor
+     - Budget restated to -40.8 dB. The 40 dB model row holds with about 4.5 dB to spare, and the stretch is printed with its figure.
+     - stopband_model and its stretch; model_nominal
+   * - 40
+     - The agreement row has a lone max in dB, so a model 3.5 dB below the transistors would print a negative figure and pass.
+     - serious
+     - The bench prints the magnitude of model less transistors as ``delta_100k_db`` and the signed difference under its own name.
+     - agreement; ``tests/test_agreement.py`` with unequal values in both orders
+   * - 41
+     - When en falls or rst_n is asserted in a strobe clock, the read ends on the ADC's sampling edge.
+     - minor
+     - The read and sample_id hold one more clock before OFF.
+     - logic_bench (*not built*)
+   * - 42
+     - cont is not synchronised, so a change at the RUN or SLEEP decision can split pd and int from the state for a clock.
+     - minor
+     - A two-flop synchroniser on cont.
+     - logic_bench (*not built*)
+   * - 43
+     - At the slower recorded costs the model, the agreement run and the flow bring CI to 97 to 119 minutes.
+     - serious
+     - Model samples of about a minute from .op, .ac and .dc in one session, the flow and logic rows ahead of the model's, and the ladder's configuration beside the macro's. CI is held to 90 minutes on eight cores.
+     - CI's duration and CPU, recorded in the datasheet
+   * - 44
+     - The agreement's replayed transistor run costs 1,530 to 1,830 s at the recorded rates, so a 30-minute limit would time it out.
+     - minor
+     - The bench's limit is set from 2.7 s a clock plus the block runs.
+     - agreement's recorded CPU
+
+Found in the design work
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
      - The bench held vcm at 0.6 V from time zero while vdda ramped from 0 V, so PMOS drains at vcm were forward-biased against unpowered wells and the bank plates were left at 0.63 to 0.65 V in power-down, a state the chip never sees because its reference runs from the same supply. Image sample 6 stopped at the wake edge in that state.
      - minor
      - The bench's reference rises with vdda. One reference, ``benches/reference.inc``, serves the whole-macro benches and the startup, ota and stability benches, so the startup bench's supply ramps also bring vcm up with the supply. The plates now sit at 0.06 V (oa) and 0.30 V (vg) in power-down, and image sample 6 ran to the end in CI. What the stop depends on is in the failure note on the transient tolerance. The first wake after power-up then uses 39% to 59% of the 0.5% bound against 4% to 30% for the second wake.

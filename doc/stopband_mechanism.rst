@@ -172,7 +172,7 @@ The series dummies carry most of that capacitance. At the operating point (ladde
 What the model must carry
 -------------------------
 
-The model has to take each bit's complex current against frequency from an AC run of the ladder as drawn, with its series dummies, at the corner. A nodal model of the rppd units alone leaves out about 5 dB at 1.5 MHz. The extracted ladder will add wiring to the same series nodes, so the lag should be taken from its extracted netlist once it exists. A delay of (7 - b) times 9.2 ns (typical) or 10.5 ns (fast_hot) on bit b comes within 0.5 dB of the AC result.
+The model has to take each bit's complex current against frequency from an AC run of the ladder as drawn, with its series dummies, at the corner. A nodal model of the rppd units alone leaves out about 5 dB at 1.5 MHz. The extracted ladder will add wiring to the same series nodes, so the lag should be taken from its extracted netlist once it exists. A delay of (7 - b) times 9.2 ns (typical) or 10.5 ns (fast_hot) on bit b comes within 0.5 dB of the AC result. On the extracted ladder inside the path, the low legs also lose amplitude above 1 MHz with little extra phase (bit 1 falls to 0.78 of its gain at 3.1 MHz at fast_hot), so the model fits each leg to a gain, a delay and a first-order pole, after the integrator loop's own response (peaking to 1.026 at 2.4 MHz at typical) is divided out of each leg's current. Bit 0 still misfits by 37% (typical) to 45% (fast_hot) at the top of the band, and the cause was not traced. Its weight is 1/255 of the window.
 
 The model also has to carry vg's static offset through the ladder's output conductance at each code, because it is a gain error of 2% of the window at slow_cold that varies with the code and shapes the window. The code-change spikes on vg and the kick on vin follow the switches and not the input. They integrate to an offset that the zero-input sample removes, and their share of the signal is under 0.01%, so the model need not carry them. The departure of about -64 dB that the amplifier and bank add at 1.5 MHz is not yet explained, and the agreement row is where it will show.
 
@@ -180,6 +180,8 @@ Zero-input reference
 --------------------
 
 The first window after wake-up has no code change at its first edge, so its zero-input sample differs from later ones by 149 uV at out at typical and 87 uV at fast_hot (path_tone). The stopband bench averages that window with a later one for bank 0's reference, so its 1.5 MHz figure carries half of this difference. Taken from the later zero-input window alone, path_tone gives 51.1 dB (typical) and 49.6 dB (fast_hot). With the stopband bench's average it gives 52.4 and 49.0 dB. The bench's own figures are not changed here.
+
+These probe runs were made while the bench held vcm at 0.6 V from time zero. Once the bench's reference rose with the supply, the first window after the first wake came out about 0.5 mV low at every input level, because bank 0 was reset while vcm was still rising. The sequencer now resets bank 0 again at the end of the wake and gives path A's first swap its code edge, which brings the first window within 0.023 mV of the second (design note on the first window after a wake). The stopband bench no longer uses the first window as a reference. It takes bank 1's reference from path A's second window and bank 0's from its third, both after a code edge.
 
 Not run
 -------
