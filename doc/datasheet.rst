@@ -360,6 +360,41 @@ Four recorded runs are make targets outside CI, on the same netlists and options
 
 The two runs that stopped are listed in ``signoff/pending``. The stops are the solver failure described in the note on the transient tolerance and the simulation budget. They come at the same edge however the run is repeated, and an unconnected device moves them, so no waveform of the circuit shows a fault there.
 
+Model
+-----
+
+The real-number model (``model/eisfir_model.sv``) has the ports of eisfir_core, with the source EMF, its resistance, vcm and out as reals and the control bus as logic, so the sequencer drives it in Icarus as it drives the transistors. Its equations follow the circuit:
+
+- vin is the EMF through the 100 kohm source into both ladders' input conductances at their present codes, so the paths load each other.
+- Each leg's current follows vin through that leg's own delay and first-order pole, and steering only picks where the current goes.
+- The current into vg is the sum over the set bits, reduced by 1 / (1 + g_out(code) R_vg), where g_out is the ladder's output conductance at the code and R_vg the loop's resistance seen at vg.
+- The current integrates on the bank that int selects, a read puts out at vcm plus the bank's charge over its capacitance seen from out, rst clears a bank and orst puts out at vcm.
+
+The model carries no steering offset, so its zero-input samples sit at vcm. Every parameter comes from block runs that the model bench (``benches/model.py``, ``eisfir/model.py``) makes at the corner and seed that signoff sets, in one ngspice session on one netlist with .op and .ac analyses only. The netlist is the bias, two copies of ``spice/eisfir_path.spice`` with vg and oa brought out as ports (the ladder is the extracted netlist), the out node with the ADC load and the reset switch, and vin with its source. A 1 MH inductor from oa to vg gives each integrator a DC operating point and is open from 10 kHz up. An operating point of the same netlist in a first ngspice session supplies the starting values, because every operating point of the deck otherwise needs gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - typical, path A
+   * - each bit's gain, delay and pole
+     - AC from the EMF with that bit alone steered to vg, the current taken relative to vin, the code-0 current and the loop's own response divided out, fitted over 100 kHz to 5 MHz
+     - bit 7: 5.015 uS, 0 ns, 2.6 ns; bit 4: 0.628 uS, 5.7 ns, 22.0 ns; bit 1: 0.078 uS, 11.1 ns, 38.7 ns
+   * - input conductance against code
+     - AC at 10 kHz, each ladder's input current through its own zero-volt source, at the table's codes
+     - 9.95 uS at code 0, 9.86 uS at code 255
+   * - output conductance against code, and R_vg
+     - AC current into vg at 100 kHz at code 0 (R_vg) and at each code (g_out from the change of admittance)
+     - R_vg 1097 ohm, g_out 6.24 uS at code 255
+   * - each bank's capacitance and readout ratio
+     - AC current into oa with the amplifiers parked, with each bank's int closed and with none
+     - 21.23 pF, ratio 0.9509
+
+The fit leaves at most 0.6% misfit from bit 2 up to bit 7 at typical, 3.9% for bit 2, 7.6% for bit 1 and 37% for bit 0, whose current departs from a delayed pole above 3 MHz for a reason not yet traced (weight 1/255 of the window). The model bench sweeps the model at every sidelobe peak of its own frequency-domain estimate from 100 kHz to 4.5 MHz (84 tones at typical, each over one window in sine and cosine phase against 10 kHz) and prints the worst rejection, its frequency and every parameter. A sample takes about 70 s of CPU (about 50 s of block runs and 20 s of Icarus), measured with ``signoff sim`` at typical and fast_hot on this machine under load.
+
+The model's tests give the committed table as an ideal staircase 47.97, 61.13 and 58.04 dB at 100 kHz, 300 kHz and 1.5 MHz, and 45.06 dB at 2.09 MHz with every bit b delayed by (7 - b) times 9.4 ns. With the parameters of the extracted ladder at typical the worst point of the model is the 2.09 MHz sidelobe, as the stopband budget of the architecture expects, and not the band edge.
+
 Virtual ground and the stopband at 1.5 MHz
 ------------------------------------------
 
@@ -434,6 +469,53 @@ Levers taken and tried:
 - The wake-up record ends each wake once the bank of its first sample has been read twice, at 150 us in place of 170 us.
 - A looser transient tolerance was tried three times (trapezoidal integration at reltol 1e-3, and gear at reltol 1e-3 with and without the common mode rising with the supply). Each took the power deck to 20 to 26 time points a clock and 0.6 to 0.8 s a clock, and each stopped stopband or image runs with 1.25e-19 s timesteps. Stopband, function and image were therefore not compared at two tolerances, and every bench stays at reltol 1e-4 with gear.
 - A digital clock from an XSPICE oscillator in the live runs halved the time points of a short function run but cost 29% more CPU, and was dropped.
+
+Transient tolerance
+-------------------
+
+Every bench runs at reltol 1e-4 with gear. ``make convergence`` runs the function and stopband decks at typical at that tolerance and at reltol 1e-5 (``benches/convergence.toml``), and compares every strobed sample of the two. It was run once, on the decks and sequencer of commit f06db52 (before the stopband bench's window order and the wake's second bank reset), schematic blocks with the extracted ladder, beside other runs on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (typical)
+     - reltol 1e-4
+     - reltol 1e-5
+     - moved
+   * - function SNDR (dB)
+     - 57.60
+     - 57.38
+     - -0.22, 1.2% of its margin
+   * - function gain (V/V)
+     - 1.5084
+     - 1.5083
+     - -0.007%
+   * - stopband at 100 kHz (dB)
+     - 48.96
+     - 48.91
+     - -0.05
+   * - stopband at 300 kHz (dB)
+     - 59.11
+     - 59.29
+     - +0.18
+   * - stopband at 1.5 MHz (dB)
+     - 51.25
+     - 52.08
+     - +0.83, 5% of its margin
+   * - zero-input offset, path A bank 1 (mV)
+     - 38.09
+     - 39.03
+     - +0.93 (2.4%)
+   * - analysis CPU, function and stopband (s)
+     - 2,179 and 1,847
+     - 3,647 and 3,327
+     -
+   * - time points a clock, function and stopband
+     - 88 and 66
+     - 159 and 135
+     -
+
+Nearly every held sample moves up by the offset's own change, 0.77 mV in the function run and 0.93 mV in the stopband run, within 4 uV and 20 uV of those values. The exceptions are the function run's first four samples (0.72 to 0.76 mV) and the stopband run's windows around the 1.5 MHz tone (0.81 to 0.95 mV). The 1.5 MHz response is only about 0.5 mV at out, so a 0.1 mV spread moves it by 0.8 dB, 5% of that tone's 16 dB margin. No row's figure moves by more than that share of its margin. The offset itself is 2.4% higher at 1e-5, and the offsets in this datasheet carry that as their uncertainty. At reltol 1e-3 the same offset came out 23% low and runs stopped (failure note on the transient tolerance and the simulation budget), so 1e-4 is the loosest tolerance that holds.
 
 Window response
 ---------------
