@@ -151,7 +151,9 @@ def control_script(vddd):
     lines += ["alter @ioa_a[acmag] = 0", "alter @ioa_b[acmag] = 0", "alter @iout[acmag] = 1"]
     lines += [f"ac lin 1 {BANK_FREQUENCY:g} {BANK_FREQUENCY:g}", "wrdata bank_off.txt v(out)"]
     lines += ["rusage all", "quit"]
-    return lines
+
+    # every analysis keeps a plot of all nodes, about 3 GB over the session, so each is dropped once written
+    return [entry for line in lines for entry in ((line, "destroy all") if line.startswith("wrdata") else (line,))]
 
 
 def deck_text(header, netlist, path_copy, vddd, control, nodesets=()):
