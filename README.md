@@ -52,7 +52,7 @@ make sim
 make test
 ```
 
-`make signoff` runs the whole sign-off, every bench at every corner and the ladder's DRC, LVS and extracted linearity, as CI does (`.ci/run`). `make layout` draws the ladder into `build/layout/`, and `make layout-picture` renders `doc/ladder_layout.png` from it. Runs outside CI, whose results are written in the datasheet and the design notes: `make crossings` (the blocks at the crossed corners), `make recorded` (overload, control skew, low vddd and a hot slow function run) and `make probes` (virtual ground and stopband probes).
+`make signoff` runs the whole sign-off, every bench at every corner and the ladder's DRC, LVS and extracted linearity, as CI does (`.ci/run`, which runs the ladder's configuration beside the macro's). `make layout` draws the ladder into `build/layout/`, and `make layout-picture` renders `doc/ladder_layout.png` from it. Runs outside CI, whose results are written in the datasheet and the design notes: `make crossings` (the blocks at the crossed corners), `make recorded` (overload, control skew, low vddd and a hot slow function run) `make probes` (virtual ground, stopband and first-window probes) and `make convergence` (the function and stopband decks at reltol 1e-5 against 1e-4).
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches through ngspice at the corners of the specification and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), KLayout 0.30 for the ladder's layout script, Magic and Netgen for signoff's extraction and LVS, and Python 3.11.
 
@@ -62,8 +62,9 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 |---|---|
 | `spice/` | one hand-written subcircuit a block: eisfir_bias, eisfir_ladder, eisfir_ota and eisfir_bootsw (leaf cells), eisfir_bank, eisfir_path and eisfir_core (composition) |
 | `rtl/` | the sequencer `eisfir_seq.sv`, its generated window table and the recorder testbench |
-| `benches/` | plain ngspice decks, one a row, and block characterisation decks; `benches/crossings/` and `benches/probes/` hold the configurations and decks of runs outside CI, `benches/recorded.toml` the recorded runs |
-| `eisfir/` | the window generator, the vector recorder and the measurements (Python) |
+| `model/` | the real-number model of the core `eisfir_model.sv` and its stopband testbench around the sequencer |
+| `benches/` | plain ngspice decks, one a row, block characterisation decks, and the command benches of the model (`model.py`) and the agreement (`agreement.py`); `benches/crossings/` and `benches/probes/` hold the configurations and decks of runs outside CI, `benches/recorded.toml` the recorded runs and `benches/convergence.toml` the convergence runs |
+| `eisfir/` | the window generator, the vector recorder, the model's characterisation and sweep, and the measurements (Python) |
 | `layout/` | the klayout.db script that draws one path's ladder, and the script that renders its picture |
 | `signoff/` | the sign-off configurations of the macro and of the drawn ladder, the locked limits and the pending list |
 | `mk/` | the Makefile's parts: sequencer, layout, recorded runs and probes |
