@@ -29,6 +29,7 @@ CONDUCTANCE_FREQUENCY = 10e3
 VG_FREQUENCY = 100e3
 BANK_FREQUENCY = 10e3
 NOTCH_INDUCTANCE = 1e-6
+HELD_SOURCE = 1e-3
 
 # each leg's fit, over the stopband with its top rounded up to the last ac point
 FIT_BAND = (100e3, 5e6)
@@ -121,6 +122,15 @@ def control_script(vddd):
         lines += set_codes((code, code), vddd)
         lines += [f"ac dec 1 {CONDUCTANCE_FREQUENCY:g} {VG_FREQUENCY:g}",
                   f"wrdata code_{code}.txt v(vin) i(vsense_a) i(vsense_b) v(in_a) v(in_b) v(vg_a) v(vg_b) v(drive_vg)"]
+
+    # output conductance again with vin held by a stiff source. With vin on its 100 kohm source, driving
+    # vg also moves vin, and that share is already in the input conductance, so it must stay out of g_out.
+    lines += [f"alter rsource = {HELD_SOURCE:g}"]
+    for code in characterised_codes():
+        lines += set_codes((code, code), vddd)
+        lines += [f"ac dec 1 {CONDUCTANCE_FREQUENCY:g} {VG_FREQUENCY:g}",
+                  f"wrdata held_{code}.txt v(vin) v(vg_a) v(vg_b) v(drive_vg)"]
+    lines += [f"alter rsource = {SOURCE_RESISTANCE:g}"]
 
     # each bit alone, the other path at code 0, after both at code 0 for the off legs' feedthrough
     start, stop, per_decade = BIT_FREQUENCIES
@@ -364,11 +374,13 @@ def measure(folder):
     base = {}
     for code in codes:
         run = read_complex(folder / f"code_{code}.txt")
-        if not np.allclose(run["frequency"], [CONDUCTANCE_FREQUENCY, VG_FREQUENCY]):
-            raise ModelError(f"code {code} ran at other frequencies than {CONDUCTANCE_FREQUENCY:g} and {VG_FREQUENCY:g} Hz")
+        held = read_complex(folder / f"held_{code}.txt")
+        for table in (run, held):
+            if not np.allclose(table["frequency"], [CONDUCTANCE_FREQUENCY, VG_FREQUENCY]):
+                raise ModelError(f"code {code} ran at other frequencies than {CONDUCTANCE_FREQUENCY:g} and {VG_FREQUENCY:g} Hz")
         for path in PATHS:
             parameters[f"g_in_{path}_{code}"] = (run[f"i(vsense_{path})"][0] / run[f"v(in_{path})"][0]).real
-            admittance = run["v(drive_vg)"][1] / run[f"v(vg_{path})"][1]
+            admittance = held["v(drive_vg)"][1] / held[f"v(vg_{path})"][1]
             if code == 0:
                 base[path] = admittance
             parameters[f"g_out_{path}_{code}"] = (admittance - base[path]).real

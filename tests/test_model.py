@@ -171,6 +171,20 @@ def test_notch_shorts_its_frequency():
     assert model.VG_FREQUENCY == 10 * model.CONDUCTANCE_FREQUENCY
 
 
+def test_output_conductance_runs_with_vin_held():
+    script = model.control_script(1.2)
+    hold = script.index(f"alter rsource = {model.HELD_SOURCE:g}")
+    release = script.index(f"alter rsource = {model.SOURCE_RESISTANCE:g}")
+    held = [index for index, line in enumerate(script) if line.startswith("wrdata held_")]
+    driven = [index for index, line in enumerate(script)
+              if line.startswith(("wrdata code_", "wrdata bit_", "wrdata loop", "wrdata oa_"))]
+    assert len(held) == len(model.characterised_codes())
+    assert all(hold < index < release for index in held)
+    assert driven and not any(hold < index < release for index in driven)
+    deck = model.deck_text("header.spice", "cells.spice", "path.spice", 1.2, script)
+    assert f"rsource emf vin {model.SOURCE_RESISTANCE:g}" in deck
+
+
 def test_bank_capacitance():
     omega = 2 * np.pi * model.BANK_FREQUENCY
     admittance = 1j * omega * 22e-12 + 1 / (1j * omega * model.HOLD_INDUCTANCE)
