@@ -385,8 +385,8 @@ The model carries no steering offset, so its zero-input samples sit at vcm. Ever
      - AC at 10 kHz, each ladder's input current through its own zero-volt source, at the table's codes
      - 9.95 uS at code 0, 9.86 uS at code 255
    * - output conductance against code, and R_vg
-     - AC current into vg at 100 kHz at code 0 (R_vg) and at each code (g_out from the change of admittance)
-     - R_vg 1097 ohm, g_out 6.24 uS at code 255
+     - AC current into vg at 100 kHz at code 0 (R_vg), and at each code with vin held by a 1 mohm source (g_out from the change of admittance)
+     - R_vg 1097 ohm, g_out 4.99 uS at code 128 and 12.83 uS at code 255
    * - each bank's capacitance and readout ratio
      - AC current into oa with the amplifiers parked, with each bank's int closed and with none
      - 21.23 pF, ratio 0.9509

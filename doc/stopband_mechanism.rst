@@ -176,6 +176,41 @@ The model has to take each bit's complex current against frequency from an AC ru
 
 The model also has to carry vg's static offset through the ladder's output conductance at each code, because it is a gain error of 2% of the window at slow_cold that varies with the code and shapes the window. The code-change spikes on vg and the kick on vin follow the switches and not the input. They integrate to an offset that the zero-input sample removes, and their share of the signal is under 0.01%, so the model need not carry them. The departure of about -64 dB that the amplifier and bank add at 1.5 MHz is not yet explained, and the agreement row is where it will show.
 
+Agreement at 100 kHz
+--------------------
+
+At 100 kHz the window sits at its band edge, so the figure is set by how the path's gain varies with the code. Three terms of the model carry that variation: the legs (gain, lag and pole of each bit), the loading of vin by both ladders' input conductance, and the compression of the current by vg's resistance through the ladder's output conductance. Each term was sized at typical in two ways. In the model, one term at a time was made flat. In the transistors, an AC run of both paths (extracted ladder, other blocks schematic) was made at each clock's pair of codes (path A at entry n of the table, path B at entry n + 50), and the transfer from the EMF to path A's bank current was summed over the window as a staircase. That sum gives 49.09 dB, against 49.21 dB from the transient of the agreement bench, so the figure comes from the static gain at each code and not from switching.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 100 kHz, typical
+     - model, first characterisation
+     - model, g_out with vin held
+     - transistors
+   * - rejection below 10 kHz (dB)
+     - 46.68
+     - 49.25
+     - 49.21
+   * - legs, change in phase with the staircase (thousandths of the 10 kHz response)
+     - +0.03
+     - +0.00
+     -
+   * - vin loading
+     - +0.41
+     - +0.41
+     - +0.44
+   * - compression at vg
+     - +0.21
+     - -0.95
+     - -0.97
+
+The staircase alone gives 47.97 dB. The transistors' vin loading is an ideal ladder fed by the saved vin less vcm of a probe transient (a copy of the agreement bench, 47.04 dB), and their compression is the out samples of the same run less that figure. Over the two 10 kHz windows, vin less vcm in each clock follows the model's loading 1 / (1 + 100 kohm (g_in,A + g_in,B)) with a slope of 0.94 and a residual of 0.08% rms, so the input conductance is right in size and sign. Path B's code moves path A's transfer by at most 0.03%. The bench's vcm (100 ohm) adds about 0.1% to vin's movement, but it follows the sum of the two codes, which stays within 255 to 272 over the window, so it acts as a gain.
+
+The compression term was wrong in the first characterisation. Its output conductance came from the admittance at vg with vin on its 100 kohm source and both paths' vg driven together, so vin moved by 0.66 times vg at code 255, a movement that the input conductance already carries. The output conductance is now taken with vin held by a 1 mohm source. It comes out at 4.99 uS at code 128 and 12.8 uS at code 255 (6.24 uS before), which matches the nodal g(code) / R of the section on the virtual ground. Because this conductance grows smoothly with the code, the compression lowers the response at 100 kHz by 0.95 thousandths instead of raising it.
+
+The amplifier's finite DC gain (about 1,800, from the loop run) also lets the bank's charge leak through the output conductance over the window. A calculation gives 0.05 thousandths in quadrature at 100 kHz, under 0.01 dB, and the model leaves it out. These runs were made at typical only, with scripts kept outside the project.
+
 Zero-input reference
 --------------------
 
