@@ -391,7 +391,7 @@ The model carries no steering offset, so its zero-input samples sit at vcm. Ever
      - AC current into oa with the amplifiers parked, with each bank's int closed and with none
      - 21.23 pF, ratio 0.9509
 
-The fit leaves at most 0.6% misfit from bit 2 up to bit 7 at typical, 3.9% for bit 2, 7.6% for bit 1 and 37% for bit 0, whose current departs from a delayed pole above 3 MHz for a reason not yet traced (weight 1/255 of the window). The model bench sweeps the model at every sidelobe peak of its own frequency-domain estimate from 100 kHz to 4.5 MHz (84 tones at typical, each over one window in sine and cosine phase against 10 kHz) and prints the worst rejection, its frequency and every parameter. A sample takes about 52 s of CPU (about 40 s of block runs and 12 s of Icarus) and 0.11 GB of memory at most, measured with ``signoff sim`` at typical on this machine under load.
+The fit leaves at most 0.6% misfit from bit 2 up to bit 7 at typical, 3.9% for bit 2, 7.6% for bit 1 and 37% for bit 0, whose current departs from a delayed pole above 3 MHz for a reason not yet traced (weight 1/255 of the window). The model bench sweeps the model at every sidelobe peak of its own frequency-domain estimate from 100 kHz to 4.5 MHz (84 tones at typical, each over one window in sine and cosine phase against 10 kHz) and prints the worst rejection, its frequency and every parameter. A sample takes 65 to 85 s of CPU (about 12 s of it in Icarus) and 0.11 GB of memory at most, measured with ``signoff sim`` at the three corners on this machine under load.
 
 The model's tests give the committed table as an ideal staircase 47.97, 61.13 and 58.04 dB at 100 kHz, 300 kHz and 1.5 MHz, and 45.06 dB at 2.09 MHz with every bit b delayed by (7 - b) times 9.4 ns. With the parameters of the extracted ladder at typical the worst point of the model is the 2.09 MHz sidelobe, as the stopband budget of the architecture expects, and not the band edge.
 
