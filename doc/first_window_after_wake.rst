@@ -177,6 +177,8 @@ The bias and the amplifiers are on and settled long before the first window: the
 Mend
 ----
 
+The mend below was made and run at typical, and then taken out of the sequencer again. With the sequencer's vectors rebuilt from it, the power bench at typical stopped at 12.505 us and the stopband bench at slow_cold at 63.306 us, each with a 1.25e-19 s timestep and trouble with node vcm, at a bank reset's edge. These are the solver failures of the note on the transient tolerance and the simulation budget: the same stopband deck ran through at slow_cold with either the old vectors or the old stimulus, so the stop follows the step sequence and not a state of the circuit. There was no time left to rerun every replayed bench at every corner with the mend, which a deterministic CI needs before a change of the vectors can stand, so ``rtl/eisfir_seq.sv`` is as before the mend and the first window still errs as described above. The mend is listed in ``signoff/pending``.
+
 Two changes to the WAKE state of ``rtl/eisfir_seq.sv`` mend the first window. Neither moves the first valid strobe, which stays at n = 104 of the first frame, 31.75 us in the function and wakeup benches.
 
 .. list-table::
@@ -254,4 +256,4 @@ The mend still depends on vcm having settled by the end of WAKE, 10 us after ena
 Not run
 -------
 
-The probes were run at typical only and without mismatch, at DC inputs of +80%, 0 and -80% of full scale (banks, banks_mend and rereset at +80% only). After the mend the function and wakeup benches were run at typical only, not at slow_cold or fast_hot. The benches that replay the recorded vectors (stopband, image, power, powerdown) were not rerun with the vectors rebuilt from the mended sequencer. The sequencer with cont = 0 has no burst or SLEEP state yet, so no run holds a wake that follows a SLEEP, and the figures for a later wake come from the second wake of the wakeup bench, whose vcm has settled.
+The sequencer in the project does not carry the mend (see Mend). The probes were run at typical only and without mismatch, at DC inputs of +80%, 0 and -80% of full scale (banks, banks_mend and rereset at +80% only). After the mend the function and wakeup benches were run at typical only, not at slow_cold or fast_hot. The benches that replay the recorded vectors (stopband, image, power, powerdown) were not rerun with the vectors rebuilt from the mended sequencer. The sequencer with cont = 0 has no burst or SLEEP state yet, so no run holds a wake that follows a SLEEP, and the figures for a later wake come from the second wake of the wakeup bench, whose vcm has settled.

@@ -152,16 +152,6 @@ module eisfir_seq (
         end else begin
           int_a_next = 2'b10;
           int_b_next = 2'b10;
-
-          // Bank 0 of each path is reset again at the end of the wake, because vcm may
-          // still be rising at the first reset and the floating plates would keep its old level.
-          if (count_next >= WAKE_CLOCKS - 2 * WAKE_RESET_CLOCKS && count_next < WAKE_CLOCKS - WAKE_RESET_CLOCKS) begin
-            rst_a_next = 2'b01;
-            rst_b_next = 2'b01;
-          end
-
-          // path A's first swap gets the code edge that every later swap has
-          if (count_next == WAKE_CLOCKS - 1) code_a_next = window_code(7'(WINDOW_LENGTH - 1));
         end
 
       RUN: begin

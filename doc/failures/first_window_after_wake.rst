@@ -11,4 +11,6 @@ The first window of each path integrates on bank 0, which the sequencer reset in
 Fix
 ---
 
-WAKE now resets bank 0 of each path a second time in its clocks 42 to 45 and gives path A the code table[99] in its last clock. The first valid strobe stays at 31.75 us. With the mend the function bench gives 75.29 dB at typical (76.50 dB from the third sample on), the first samples depart from the fitted tone by -0.026 and +0.040 mV, and the first samples of the wakeup bench use 0.9% (first wake) and 2.8% (second wake) of the 0.5% bound at typical, against 58.6% and 9.5% before. These are schematic runs with the extracted ladder, at typical only. The runs and the figures before and after are in the design note on the first window after a wake.
+The fix below was made and run at typical, then withdrawn, because with its vectors the power bench at typical and the stopband bench at slow_cold stopped with 1.25e-19 s timesteps at bank reset edges (the solver failure of the note on the transient tolerance), and the replayed benches could not all be rerun in time. The sequencer is as before, and the fix is listed in ``signoff/pending``.
+
+With the fix, WAKE resets bank 0 of each path a second time in its clocks 42 to 45 and gives path A the code table[99] in its last clock. The first valid strobe stays at 31.75 us. With the fix the function bench gives 75.29 dB at typical (76.50 dB from the third sample on), the first samples depart from the fitted tone by -0.026 and +0.040 mV, and the first samples of the wakeup bench use 0.9% (first wake) and 2.8% (second wake) of the 0.5% bound at typical, against 58.6% and 9.5% before. These are schematic runs with the extracted ladder, at typical only. The runs and the figures before and after are in the design note on the first window after a wake.
