@@ -74,7 +74,7 @@ With en low the sequencer holds pd and every analog branch is open. When en rise
 Performance
 -----------
 
-The figures are from the clean-clone CI run of commit 7da8842 on this machine (started 17:26 UTC on 2026-12-20, SIGNOFF OPEN for the macro with every miss in ``signoff/pending``, SIGNOFF PASS for the ladder) (``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml``, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. No figure is from the model, which is not built yet. The earlier clean-clone runs of commits 4014b6b and ae626b8, whose bench reference was a piecewise-linear source with the same waveform, gave the same figures to every printed digit.
+The figures are from the clean-clone CI run of commit 21d9ea3 on this machine (started 02:56 UTC on 2026-12-21, ``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml`` side by side, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). The ladder's run ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL, because two of the model bench's 48 mismatch samples gave no value: at fast_hot sample 7 an operating point of the characterisation did not converge, and at slow_cold sample 11 the characterisation ran past the bench's 10 minutes. Every other row was met or listed in ``signoff/pending``. The stopband_model row is now listed there too, with the figures of the other 46 samples, and the clean-clone run of the next commit, ac6b075, which changes only that list, is given under Simulation cost. In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same netlists at the same corner and seed. The benches and circuits of the whole-macro rows other than stopband and agreement are those of the earlier CI runs, and they gave the same figures to every printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +89,16 @@ The figures are from the clean-clone CI run of commit 7da8842 on this machine (s
      - 57.60
      - 58.54
      - 58.59
+   * - function from the third sample on (dB)
+     -
+     - 76.51
+     - 74.09
+     - 72.85
    * - stopband: worst of 100 kHz, 300 kHz and 1.5 MHz below 10 kHz (dB)
      - 35 min
-     - 48.96
-     - 49.27
-     - 48.78
+     - 48.97
+     - 49.28
+     - 48.77
    * - wakeup: en to the first sample within 0.5% (us)
      - 40 max
      - 31.75
@@ -104,6 +109,11 @@ The figures are from the clean-clone CI run of commit 7da8842 on this machine (s
      - 0.586, 0.095
      - 0.554, 0.036
      - 0.393, 0.302
+   * - agreement: model less transistors at 100 kHz, magnitude (dB)
+     - 3 max
+     - 0.04
+     -
+     -
    * - image: worst of 6 mismatch samples (dB)
      - 35 min
      - 59.81
@@ -114,18 +124,32 @@ The figures are from the clean-clone CI run of commit 7da8842 on this machine (s
      - 23.60
      -
      -
-   * - analog supply power over the same frame in the function run (uW)
-     -
-     - 23.60
-     - 16.36
-     - 31.50
    * - power-down current at 85 C (nA)
      - 200 max
      - 70.0
      -
      -
+   * - stopband_model: worst of 16 mismatch samples, 100 kHz to 4.5 MHz (dB)
+     - 40 min
+     - 45.12 (16 of 16)
+     - 44.96 (15 of 16)
+     - 44.67 (15 of 16)
+   * - stopband_model_stretch, the same figure (dB)
+     - 45 (stretch)
+     - 45.12 (16 of 16)
+     - 44.96 (15 of 16)
+     - 44.67 (15 of 16)
+   * - model_nominal: the model without mismatch (dB)
+     - 40 min
+     - 45.17
+     - 45.49
+     - 44.70
 
-The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is about 9 dB below the 67.0 dB that the first whole-macro run gave at typical with the first switch and the ladder's schematic. The residual against the fitted tone wanders by about 0.1 mV over the record, and the first two samples after the wake carry -0.44 and -0.30 mV at typical. Without the first sample the typical record gives 61.1 dB. The cause of the wander was not found. The six image samples give 59.81, 64.09, 64.73, 65.18, 62.27 and 63.85 dB, with path-and-bank gains of 1.5521 to 1.5588. Sample 6, which stopped at the wake edge in the previous CI run, ran through once the bench's common mode rose with the supply (failure note on the transient tolerance and the simulation budget). The first wake after power-up uses up to 59% of the 0.5% bound, against at most 30% for the second wake. Only the first wake starts from the power-up state of the bank plates (design review, finding 45).
+The model rows' figures are the worst of the samples that gave a value. Every sample that ran met the 40 dB row, and the 45 dB stretch is missed at slow_cold and fast_hot, as the architecture's stopband budget expects with the measured lag of the ladder's low legs. The worst point of the model lies at the 2.09 MHz sidelobe at typical and fast_hot and at 143 kHz at slow_cold.
+
+The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is set by the first sample of each path after the wake, which errs by -0.44 mV (path A) and -0.30 mV (path B) at typical. From the third sample on the typical record gives 76.5 dB, with HD2 at -78 dB and HD3 at -94 dB. The design note on the first window after a wake (``doc/first_window_after_wake.rst``) traces the error to bank 0 being reset while the bench's vcm is still rising after the supply, and to path A's first swap lacking the code edge that every later swap has. A mend in the wake sequence brought the typical function run to 75.29 dB, but its recorded vectors stopped two replayed benches in the solver, so it is not in the sequencer and stays in ``signoff/pending``. The first wake after power-up uses up to 59% of the 0.5% bound for the same reason, against at most 30% for the second wake (design review, finding 45).
+
+The agreement bench runs its own transistor run at typical (152.4 us, zero input on path A's first three windows, then 10 kHz and 100 kHz in sine and cosine phase) and the model characterised at typical. It gives 49.21 dB from the transistors and 49.25 dB from the model at 100 kHz. The section on agreement at 100 kHz in the note on the virtual ground and the stopband (``doc/stopband_mechanism.rst``) sizes each term of the model against the transistors.
 
 Stopband per tone, each from one window in sine and cosine phase less that bank's zero-input sample, against a full-scale 10 kHz tone:
 
@@ -137,19 +161,50 @@ Stopband per tone, each from one window in sine and cosine phase less that bank'
      - slow_cold
      - fast_hot
    * - 100 kHz (dB)
-     - 48.96
-     - 49.27
-     - 48.78
+     - 48.97
+     - 49.28
+     - 48.77
    * - 300 kHz (dB)
-     - 59.11
+     - 59.12
      - 59.96
-     - 59.97
+     - 60.14
    * - 1.5 MHz (dB)
-     - 51.25
-     - 54.75
-     - 50.38
+     - 51.40
+     - 54.88
+     - 50.30
 
-The zero-input reference of path A's bank 0 is taken from the last window of the stopband run alone. The first window after the wake has no code change at its start, and its offset differs from the later windows' by 0.15 mV at typical and 0.09 mV at fast_hot in the probe runs described below, which biased the figure when the two were averaged.
+The stopband bench plays zero input on path A's first three windows and the tones from its fourth, sine on bank 1 and cosine on bank 0. Bank 1's reference is path A's second window and bank 0's its third, both after a code edge, because the first window after the wake errs as described above.
+
+DC offset
+---------
+
+At zero input every held sample sits above vcm. The stopband bench prints each bank's zero-input output, relative to vcm at its strobe:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank, zero-input output at out (mV)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - path A, bank 0 (third window)
+     - 38.103
+     - 23.919
+     - 46.294
+   * - path A, bank 1 (second window)
+     - 38.102
+     - 23.918
+     - 46.294
+   * - path B, bank 0 (first window after the wake)
+     - 37.620
+     - 23.437
+     - 45.811
+   * - path B, bank 1 (second window)
+     - 38.103
+     - 23.916
+     - 46.294
+
+The offset comes from the ladder's steering gates. Every code change moves their channel and overlap charge, and a leg's share of it reaches vg while the leg is steered to vg and the dump node while it is steered away, so the switching is rectified into charge of one sign, about 0.98 pC a window at typical and none in clocks where the code holds. It does not follow the input, and the four banks of a nominal run agree within 3 uV once past the first window, which sits 0.48 mV lower for the reason given above. It is 19% of the +/- 0.2 V output range at typical and moves with the MOS corner and temperature, from 23.9 mV at slow_cold to 46.3 mV at fast_hot. With the gains of the function runs it is 25.3, 13.9 and 34.8 mV of source EMF. It is the macro's main untrimmed DC error. The convergence run below puts it 2.4% higher at reltol 1e-5 than at the sign-off tolerance. Smaller steering gates, gate edges shaped so that the NMOS and PMOS charges cancel, or a code order that steers each leg's charge both ways are the levers for a later revision.
 
 Block figures
 -------------
@@ -409,9 +464,9 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run above took 5,380 s of wall time and 29,237 s of CPU (29,144 s user and 93 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it). Up to three recorded runs shared the machine's eight cores with it for its first 29 minutes, so its wall time is longer than it would be alone, and its CPU seconds are higher than in a run alone, since runs that share cores run slower. The best figures so far come from the clean-clone run of commit ae626b8, alone on the machine, with the same figures to the last digit: 4,469 s of wall time and 25,377 s of CPU (25,302 s user, 75 s system), with analysis times of 2,078 to 2,274 s for function, 2,080 to 2,213 s for stopband, 1,470 to 1,585 s for wakeup, 998 to 1,088 s for each image sample and 334 s for power. An earlier run of commit 4014b6b beside five recorded runs took 5,776 s and 28,033 s. A last clean-clone run of commit 07daf85, which differs from 7da8842 only in the documents, the recorded-run targets and the text of the project's own pending rows, ran alone on the machine and gave the same figures in 5,378 s of wall time and 29,325 s of CPU (29,230 s user, 95 s system). Its function runs took 2,755 to 3,000 s of analysis against 2,078 to 2,274 s in the run of ae626b8, so the same work cost a sixth more CPU in all, and up to a third more in a single run, from one run to the next on this machine. CI is held to 12,000 s of CPU and 30 minutes on eight cores, so it is over both by more than a factor of two. The overrun is listed in ``signoff/pending`` with its recorded attempts (failure note on the transient tolerance and the simulation budget).
+The clean-clone CI run of commit 21d9ea3 took 3,295 s (55 minutes) of wall time and 24,416 s of CPU (24,314 s user and 102 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 0.9 to 1.6 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 35 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
 
-Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores, and their sum over the CI run above (30,508 s) is above the CI's CPU total. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
+Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
 
 .. list-table::
    :header-rows: 1
@@ -425,50 +480,57 @@ Every whole-macro bench prints the seconds that ngspice reports for its transien
    * - function
      - live
      - 224
-     - 2691, 2.40, 88.0
-     - 2332, 2.08, 86.4
-     - 2552, 2.28, 93.1
+     - 1669, 1.49, 88.0
+     - 1677, 1.50, 86.4
+     - 1802, 1.61, 93.1
    * - stopband
      - replayed
-     - 234
-     - 2764, 2.36, 65.8
-     - 2698, 2.31, 66.8
-     - 2839, 2.43, 68.3
+     - 232.4
+     - 1302, 1.12, 65.7
+     - 1302, 1.12, 66.7
+     - 1413, 1.22, 68.2
    * - wakeup
      - live
      - 150
-     - 1838, 2.45, 83.6
-     - 1763, 2.35, 80.4
-     - 1863, 2.48, 87.4
+     - 1087, 1.45, 83.6
+     - 1042, 1.39, 80.4
+     - 1122, 1.50, 87.4
+   * - agreement (its transistor run)
+     - replayed
+     - 152.4
+     - 922 s of CPU
+     -
+     -
    * - image (each of 6 samples)
      - replayed
      - 114
-     - 1228 to 1535, 2.16 to 2.69, 66.7 to 68.4
+     - 657 to 764, 1.34 on sample 1, 68.4
      -
      -
    * - power
      - replayed
      - 52.4
-     - 479, 1.83, 56.8
+     - 248, 0.95, 56.8
      -
      -
    * - powerdown (85 C)
      - replayed
      - 30
-     - 10, 0.06, 2.8
+     - 5, 0.03, 2.8
      -
      -
 
-The whole-macro runs come to about 12,900 clocks. The function and stopband runs are the longest single runs (39 to 47 minutes of analysis each in the CI run above), and the image bench, with six samples, costs the most in all. The CPU of the block benches, the ladder's checks, the planted faults and the tests was not measured apart from the total.
+The model bench's 48 mismatch samples and 3 nominal runs took 65 to 85 s of CPU each in runs made while designing, and about 17 minutes of the CI run's wall time on eight cores. The agreement bench's model half took 70 s. The function and stopband runs are the longest single runs (22 to 30 minutes of analysis each), and the image bench, with six samples, costs the most in all among the transistor rows. The CPU of the block benches, the ladder's checks, the planted faults (100 s of wall time for both) and the tests was not measured apart from the total.
 
-The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from these figures with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image. A slower machine needs them raised.
+The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from the slower earlier runs with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image, and 50 for agreement (2.7 s a clock over its 762 clocks plus the model's block runs). The model bench has 10 minutes a sample, and one sample at slow_cold ran past them in the CI run above (``signoff/pending``).
 
 Levers taken and tried:
 
 - The replayed benches carry no clock source, which reached no analog input but added four breakpoints a clock. In the power deck at typical this took the time points a clock from 78.8 to 55.8.
 - The wake-up record ends each wake once the bank of its first sample has been read twice, at 150 us in place of 170 us.
-- A looser transient tolerance was tried three times (trapezoidal integration at reltol 1e-3, and gear at reltol 1e-3 with and without the common mode rising with the supply). Each took the power deck to 20 to 26 time points a clock and 0.6 to 0.8 s a clock, and each stopped stopband or image runs with 1.25e-19 s timesteps. Stopband, function and image were therefore not compared at two tolerances, and every bench stays at reltol 1e-4 with gear.
+- A looser transient tolerance was tried three times (trapezoidal integration at reltol 1e-3, and gear at reltol 1e-3 with and without the common mode rising with the supply). Each took the power deck to 20 to 26 time points a clock and 0.6 to 0.8 s a clock, and each stopped stopband or image runs with 1.25e-19 s timesteps, so every bench stays at reltol 1e-4 with gear.
 - A digital clock from an XSPICE oscillator in the live runs halved the time points of a short function run but cost 29% more CPU, and was dropped.
+- The model's characterisation takes each code's input and output conductance from one operating point, drops each analysis's plot once written (3.0 GB to 0.11 GB a session), and runs the Icarus model at the sidelobe peaks only.
 
 Transient tolerance
 -------------------
