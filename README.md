@@ -26,22 +26,25 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 7da8842 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. No figure is from the model yet. The datasheet in `doc/datasheet.rst` has every corner's figure, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs and the simulation cost. The macro's run ended in SIGNOFF OPEN and the ladder's in SIGNOFF PASS. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
+The figures below are from the clean-clone CI run of commit 21d9ea3 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has every corner's figure, the DC offset of each bank, the model, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. The ladder's run ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL because two of the 48 model samples gave no value; that row is now in `signoff/pending`, and the macro's run ends in SIGNOFF OPEN. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | 57.60 dB | typical | met at every corner (58.54 dB at slow_cold, 58.59 dB at fast_hot) |
-| stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.78 dB | fast_hot | met at every corner, extracted ladder |
+| function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | 57.60 dB | typical | met at every corner (58.54 dB at slow_cold, 58.59 dB at fast_hot); 72.85 to 76.51 dB from the third sample on |
+| stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.77 dB | fast_hot | met at every corner, extracted ladder |
+| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met; the first sample uses at most 59% of the 0.5% bound (typical, first wake after power-up) |
+| agreement: model less transistors at 100 kHz | 3 dB max | 0.04 dB | typical | met (model 49.25 dB, transistors 49.21 dB) |
 | image: interleaving image over 6 mismatch samples | 35 dB min | 59.81 dB | typical, sample 1 | met in every sample |
 | active_power | 40 uW max | 23.60 uW | typical | met |
 | powerdown at 85 C | 200 nA max | 70.0 nA | typical | met |
-| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met; the first sample uses at most 59% of the 0.5% bound (typical, first wake after power-up) |
+| stopband_model: model with mismatch, 100 kHz to 4.5 MHz | 40 dB min | 44.67 dB | fast_hot | met in 46 of 48 samples; two samples' characterisation did not converge or finish (pending) |
+| stopband_model_stretch | 45 dB (stretch) | 44.67 dB | fast_hot | missed at slow_cold and fast_hot, printed (pending) |
+| model_nominal (the project's own row): the model without mismatch | 40 dB min | 44.70 dB | fast_hot | met at every corner |
 | stability, startup, their mismatch rows | 60 deg min, 5 us max | 60.2 deg, 1.38 us | slow_cold | met |
 | linearity of the drawn ladder, and over mismatch | 0.5 LSB max | 0.173 LSB, 0.300 LSB | slow_cold, sample 1 | met, extracted; DRC clean, LVS match |
-| stopband_model, its 45 dB stretch, agreement | 40 dB min, 45 dB, 3 dB max | | | not built (pending) |
 | logic_bench, logic_checks, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built (pending) |
 
-CI took 5,380 s of wall time and 29,237 s of CPU on eight cores, shared with up to three recorded runs for its first 29 minutes, and 5,378 s and 29,325 s alone in a last clean-clone run of commit 07daf85, which changes only documents and recorded-run targets. The best figures, 4,469 s and 25,377 s, come from an earlier clean-clone run of commit ae626b8 alone on the machine, with the same figures. Both are more than twice the 12,000 s and 30 minutes that CI is held to. The overrun is listed in `signoff/pending`.
+Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. CI took 3,295 s (55 minutes) of wall time and 24,416 s of CPU alone on eight cores, within the 90 minutes that it is held to here but over the specification's aim of 30 minutes. A machine of fewer than eight cores cannot run it within CI's 120 minutes. Both misses are listed in `signoff/pending`.
 
 ## Running
 
