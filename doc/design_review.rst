@@ -230,7 +230,7 @@ The landed macro, with schematic blocks and the extracted ladder, was reviewed a
    * - 38
      - function printed 57.6 dB because the first sample of each path after a wake errs by 0.2 to 0.3%. From the third sample on the same run gives 76.5 dB.
      - serious
-     - The cause is found from runs and written in the note on the first window after a wake. The function bench prints the SNDR from the third sample on as well.
+     - The cause, bank 0 reset while vcm still rises after the supply and path A's first swap without its code edge, is found from runs and written in the note on the first window after a wake. The function bench prints the SNDR from the third sample on as well. A mend in the wake sequence gave 75.29 dB at typical but stopped two replayed benches in the solver, so it was withdrawn and is listed in ``signoff/pending``.
      - function (``sndr_db`` and ``sndr_settled_db``); wakeup (each wake's first-sample error)
 
 Review of the model plan
