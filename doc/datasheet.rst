@@ -464,7 +464,7 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run of commit 21d9ea3 took 3,295 s (55 minutes) of wall time and 24,416 s of CPU (24,314 s user and 102 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 0.9 to 1.6 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 35 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
+The clean-clone CI run of commit 21d9ea3 took 3,295 s (55 minutes) of wall time and 24,416 s of CPU (24,314 s user and 102 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores. The clean-clone run of commit ac6b075, which adds only the stopband_model row to ``signoff/pending``, ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the ladder with exit 0, the same figures and the same two model samples without a value, in 3,451 s of wall time and 25,449 s of CPU (25,342 s user, 107 s system), alone on the machine. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 0.9 to 1.6 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 35 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
 
 Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
 

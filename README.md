@@ -26,7 +26,7 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 21d9ea3 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has every corner's figure, the DC offset of each bank, the model, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. The ladder's run ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL because two of the 48 model samples gave no value; that row is now in `signoff/pending`, and the macro's run ends in SIGNOFF OPEN. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
+The figures below are from the clean-clone CI run of commit 21d9ea3 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has every corner's figure, the DC offset of each bank, the model, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. The ladder's run ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL because two of the 48 model samples gave no value; that row is now in `signoff/pending`, and the clean-clone CI run of commit ac6b075 ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the ladder, with exit 0, the same figures, 3,451 s of wall time and 25,449 s of CPU. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
