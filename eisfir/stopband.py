@@ -7,9 +7,9 @@ from .samples import strobed
 from .wave import WaveError, column, crossings, read, run_command
 
 # path A's windows: zero input on the first three, then each tone in sine phase on bank 1 and cosine
-# phase on bank 0. window 0 is the first after the wake, with no code change at its start, and its
-# offset differs from the later windows' by 0.09 to 0.15 mV, so the zero references are window 2
-# for bank 0 and window 1 for bank 1.
+# phase on bank 0. window 0 is the first after the wake, and its zero-input sample sits about 0.5 mV
+# below the later windows' at typical, so the zero references are window 2 for bank 0 and window 1
+# for bank 1.
 TONES = (10e3, 100e3, 300e3, 1.5e6)
 ZERO_WINDOWS = 3
 REFERENCE = {0: 2, 1: 1}
