@@ -22,6 +22,8 @@ BITS = range(8)
 SOURCE_RESISTANCE = 100e3
 VCM = 0.6
 HOLD_INDUCTANCE = 1e6
+START_ATTEMPTS = 3
+SHORT_TOLERANCE = 1e-3
 
 # ac points of the block runs
 BIT_FREQUENCIES = (10e3, 5e6, 10)
@@ -275,6 +277,22 @@ def starting_point(text):
             for start in range(0, len(pairs), 8)]
 
 
+def dc_solution(text):
+    """Whether a printed operating point is a true dc solution: each hold inductor a short.
+
+    When gmin and source stepping fail, ngspice falls back to a transient operating point, which ends
+    with the 1 MH hold inductors still charging (out 0.4 V from vcm at fast_hot sample 7), and starting
+    values taken from it sent the characterisation of two samples into gmin stepping at every code."""
+    if re.search(r"(?m)^Note: Transient op started", text):
+        return False
+    values = dict(re.findall(r"(?m)^([a-z0-9_.]+) = (\S+)$", text))
+    pairs = [("out", "vcm")] + [(f"oa_{path}", f"vg_{path}") for path in PATHS]
+    try:
+        return all(abs(float(values[one]) - float(values[other])) < SHORT_TOLERANCE for one, other in pairs)
+    except KeyError as error:
+        raise ModelError(f"the starting operating point printed no {error}") from None
+
+
 def characterise_deck(folder, header, netlist, vddd):
     """Writes and runs the block runs of one sample in one session, and returns the run folder.
 
@@ -284,9 +302,17 @@ def characterise_deck(folder, header, netlist, vddd):
     (folder / ".spiceinit").write_text(spiceinit(header))
     path_copy = folder / "eisfir_path_probe.spice"
     path_copy.write_text(probe_path(PATH_NETLIST.read_text()))
-    start = folder / "start.sp"
-    start.write_text(deck_text(header, netlist, path_copy.name, vddd, ["op", "print all", "quit"]))
-    nodesets = starting_point(run_ngspice(folder, start.name, "start.log"))
+    nodesets = ()
+    for attempt in range(START_ATTEMPTS):
+        start = folder / f"start_{attempt}.sp"
+        start.write_text(deck_text(header, netlist, path_copy.name, vddd, ["op", "print all", "quit"], nodesets))
+        text = run_ngspice(folder, start.name, f"start_{attempt}.log")
+        nodesets = starting_point(text)
+        if dc_solution(text):
+            break
+    else:
+        raise ModelError(f"no operating point of the starting deck in {START_ATTEMPTS} attempts, "
+                         f"see {folder / start.name}")
     deck = folder / "characterise.sp"
     deck.write_text(deck_text(header, netlist, path_copy.name, vddd, control_script(vddd), nodesets))
     run_ngspice(folder, deck.name, "characterise.log")

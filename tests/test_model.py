@@ -209,3 +209,14 @@ def test_garbled_ac_table(tmp_path):
         model.read_complex(path)
     with pytest.raises(model.ModelError):
         model.read_complex(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("case, solved", [("model_start_dc.txt", True), ("model_start_transient.txt", False),
+                                          ("model_start_unsettled.txt", False)])
+def test_starting_point_is_a_dc_solution(case, solved):
+    assert model.dc_solution((CASES / case).read_text()) is solved
+
+
+def test_starting_point_without_a_path_fails():
+    with pytest.raises(model.ModelError):
+        model.dc_solution((CASES / "model_start_short.txt").read_text())
