@@ -3,7 +3,7 @@ import resource
 import subprocess
 from pathlib import Path
 
-from . import runtime, stopband
+from . import model, runtime, stopband
 from .wave import WaveError, column, read
 
 TONES = (10e3, 100e3)
@@ -33,12 +33,6 @@ def transistor_rejection(wave, vddd):
 
 def model_rejection(folder):
     """Rejection of 100 kHz below 10 kHz from the model, after its own block runs in folder at this corner and seed."""
-    try:
-        from . import model
-    except ModuleNotFoundError as error:
-        if error.name != f"{__package__}.model":
-            raise
-        raise AgreementError("the model (eisfir/model.py) is not built yet") from None
     folder = Path(folder)
     parameters = model.characterise(folder)
     found = model.relative_magnitudes(parameters, [STOPBAND_TONE], folder / "tones", reference=TONES[0])

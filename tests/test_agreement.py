@@ -89,11 +89,11 @@ def test_bench_prints_magnitude_and_signed_figure(monkeypatch, capsys, tmp_path)
     assert above["transistor_cpu_s"] == pytest.approx(1800)
 
 
-def test_bench_fails_without_the_model(monkeypatch, capsys, tmp_path):
-    def absent(folder):
-        raise agreement.AgreementError("the model is not built yet")
+def test_bench_fails_when_the_model_fails(monkeypatch, capsys, tmp_path):
+    def failed(folder):
+        raise agreement.AgreementError("the model's characterisation did not converge")
 
-    assert run_bench(monkeypatch, tmp_path, absent, 48.96) == 1
+    assert run_bench(monkeypatch, tmp_path, failed, 48.96) == 1
     assert "delta_100k_db" not in capsys.readouterr().out
 
 
