@@ -11,6 +11,7 @@ all: build
 -include mk/layout.mk
 -include mk/probes.mk
 -include mk/convergence.mk
+-include mk/logic.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build

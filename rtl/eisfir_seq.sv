@@ -26,12 +26,19 @@ module eisfir_seq (
   localparam int PATH_B_DELAY = WINDOW_LENGTH / 2;
   localparam int WAKE_CLOCKS = 50;
   localparam int WAKE_RESET_CLOCKS = 4;
+  localparam int BURST = 16;
+  localparam int PERIOD = 5000;
 
-  typedef enum logic [1:0] {OFF, WAKE, RUN} state_t;
+  typedef enum logic [1:0] {OFF, WAKE, RUN, SLEEP} state_t;
 
   // per-path schedule on the path's own frame clock (bank 0 integrates from 0 to 99)
   function automatic logic [1:0] bank_bits(input logic bank);
     bank_bits = bank ? 2'b10 : 2'b01;
+  endfunction
+
+  function automatic logic [7:0] path_b_clock(input logic [7:0] frame_clock);
+    path_b_clock = frame_clock >= PATH_B_DELAY ? frame_clock - 8'(PATH_B_DELAY)
+                                               : frame_clock + 8'(FRAME - PATH_B_DELAY);
   endfunction
 
   function automatic logic second_half(input logic [7:0] local_clock);
@@ -57,8 +64,10 @@ module eisfir_seq (
   // input synchronisers
   logic [1:0] reset_sync;
   logic [1:0] enable_sync;
+  logic [1:0] cont_sync;
   logic       reset_n;
   logic       enable;
+  logic       continuous;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
@@ -72,17 +81,31 @@ module eisfir_seq (
 
   assign enable = enable_sync[1];
 
-  // state and frame clock
-  state_t     state, state_next;
-  logic [7:0] count, count_next;
-  logic       first_frame, first_frame_next;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) cont_sync <= 2'b00;
+    else          cont_sync <= {cont_sync[0], cont};
 
-  // With cont = 0 the macro stays in RUN for now. The burst and SLEEP states will
-  // branch from RUN here.
+  assign continuous = cont_sync[1];
+
+  // state, frame clock, burst and wake period
+  state_t      state, state_next;
+  logic [7:0]  count, count_next;
+  logic        first_frame, first_frame_next;
+  logic [4:0]  strobes, strobes_next;
+  logic [12:0] period, period_next;
+  logic        burst_done;
+  logic        read_cleared;
+
+  assign burst_done = !continuous && strobes >= BURST;
+
+  // last clock of a bank reset on either path
+  assign read_cleared = window_index(count) == 9 || window_index(path_b_clock(count)) == 9;
+
   always_comb begin
     state_next = state;
     count_next = count + 8'd1;
     first_frame_next = first_frame;
+    period_next = period == PERIOD - 1 ? 13'd0 : period + 13'd1;
 
     case (state)
       OFF: begin
@@ -95,19 +118,34 @@ module eisfir_seq (
           count_next = 8'd0;
           first_frame_next = 1'b1;
         end
-      RUN:
+      RUN: begin
         if (count == FRAME - 1) begin
           count_next = 8'd0;
           first_frame_next = 1'b0;
         end
-      default: state_next = OFF;
+        if (burst_done && read_cleared) begin
+          state_next = SLEEP;
+          count_next = 8'd0;
+          first_frame_next = 1'b0;
+        end
+      end
+      SLEEP: begin
+        count_next = 8'd0;
+        if (period == PERIOD - 1) state_next = WAKE;
+      end
     endcase
 
-    if (!enable) begin
+    // A strobe clock runs on for one more clock, so the read and sample_id outlast the
+    // strobe's falling edge, where the adc samples.
+    if (!enable && !(state == RUN && sample)) begin
       state_next = OFF;
       count_next = 8'd0;
       first_frame_next = 1'b0;
     end
+
+    // The period restarts with each wake and otherwise wraps, so a run that cont = 1 holds past
+    // a period sleeps until the next wake of the same 1 ms grid.
+    if (state_next == WAKE && state != WAKE) period_next = 13'd0;
   end
 
   // outputs of the next clock
@@ -126,8 +164,7 @@ module eisfir_seq (
 
   always_comb begin
     local_a = count_next;
-    local_b = count_next >= PATH_B_DELAY ? count_next - 8'(PATH_B_DELAY)
-                                         : count_next + 8'(FRAME - PATH_B_DELAY);
+    local_b = path_b_clock(count_next);
 
     sample_next = 1'b0;
     sample_id_next = sample_id;
@@ -182,6 +219,10 @@ module eisfir_seq (
         pd_next = 1'b1;
       end
     endcase
+
+    strobes_next = strobes;
+    if (state_next == WAKE) strobes_next = 5'd0;
+    else if (sample_next && strobes < BURST) strobes_next = strobes + 5'd1;
   end
 
   always_ff @(posedge clk or negedge reset_n)
@@ -189,6 +230,8 @@ module eisfir_seq (
       state <= OFF;
       count <= 8'd0;
       first_frame <= 1'b0;
+      strobes <= 5'd0;
+      period <= 13'd0;
       sample <= 1'b0;
       sample_id <= 2'b00;
       awake <= 1'b0;
@@ -206,6 +249,8 @@ module eisfir_seq (
       state <= state_next;
       count <= count_next;
       first_frame <= first_frame_next;
+      strobes <= strobes_next;
+      period <= period_next;
       sample <= sample_next;
       sample_id <= sample_id_next;
       awake <= awake_next;
