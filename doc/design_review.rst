@@ -21,12 +21,12 @@ The architecture was reviewed before design work by working concrete cases throu
      - The first frame strobes banks without a complete window (path B bank 1 at n = 54 holds half a window).
      - serious
      - Strobes at n = 4 and 54 of the first frame are suppressed.
-     - wakeup bench; logic_bench (*not built*)
+     - wakeup bench; logic_bench (the first frame's suppressed strobes)
    * - 3
      - Stale charge survives OFF and reset, up to 83% of a window after en falls mid-window.
      - serious
      - WAKE resets all four banks and out; en falling or reset leads through OFF and WAKE.
-     - wakeup bench, whose second wake follows en dropped mid-window; logic_bench (*not built*)
+     - wakeup bench, whose second wake follows en dropped mid-window; logic_bench (en falling in every clock of a frame, rst_n asserted in every state)
    * - 4
      - Reset and int closed together in WAKE leave the amplifier open loop, so the first sample errs by about 1%.
      - serious
@@ -126,12 +126,12 @@ The architecture was reviewed before design work by working concrete cases throu
      - Asynchronous en and rst_n, a burst counter compared for equality, and overload of one path moving vin for the other.
      - minor
      - Two-flop synchronisers, a burst end compared with at least, overload recovery recorded.
-     - logic_bench (*not built*); a recorded run at 150% of full scale (``make recorded``)
+     - logic_bench (en, rst_n and cont in every state, a whole burst of 16 and the 5000-clock period); a recorded run at 150% of full scale (``make recorded``)
    * - 24
      - The sequencer fault is seen only if the logic bench derives path B's code itself.
      - minor
      - The bench computes expected codes from the frame count.
-     - fault sequencer_offset on logic_bench (*not built*)
+     - fault sequencer_offset, caught by logic_bench (904 failed checks)
    * - 25
      - 200 kohm ladder units delay the low legs and cost 1.4 to 1.9 dB near 2.1 MHz.
      - serious
@@ -260,13 +260,13 @@ The model, its cost and the remaining work were reviewed by reading and with sma
    * - 41
      - When en falls or rst_n is asserted in a strobe clock, the read ends on the ADC's sampling edge.
      - minor
-     - The read and sample_id hold one more clock before OFF.
-     - logic_bench (*not built*)
+     - When en falls in a strobe clock, the read and sample_id hold one more clock before OFF. rst_n is asynchronous and still ends the read at once, so a sample in whose strobe clock rst_n is asserted must be discarded (datasheet, integration notes).
+     - logic_bench (en falling in every clock of a frame)
    * - 42
      - cont is not synchronised, so a change at the RUN or SLEEP decision can split pd and int from the state for a clock.
      - minor
      - A two-flop synchroniser on cont.
-     - logic_bench (*not built*)
+     - logic_bench (cont moved in every state and 1 ps either side of the decision edge)
    * - 43
      - At the slower recorded costs the model, the agreement run and the flow bring CI to 97 to 119 minutes.
      - serious
