@@ -12,6 +12,8 @@ all: build
 -include mk/probes.mk
 -include mk/convergence.mk
 -include mk/logic.mk
+-include mk/noise.mk
+-include mk/plots.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build
