@@ -14,6 +14,7 @@ all: build
 -include mk/logic.mk
 -include mk/noise.mk
 -include mk/plots.mk
+-include mk/flow.mk
 
 build/requirements.stamp: requirements.txt
 	mkdir -p build
