@@ -42,7 +42,7 @@ Pins
    * - cont
      - in
      - vddd
-     - 1 samples continuously (0 is not implemented yet and also samples continuously)
+     - 1 samples continuously, 0 runs the wake schedule (a burst of 16 samples every 1 ms)
    * - sample
      - out
      - vddd
@@ -70,6 +70,50 @@ Operation
 The frame is 200 clocks (40 us) and carries four samples. In clock n of the frame path A's code is table[n mod 100] and path B's is table[(n + 50) mod 100]. Path A swaps banks at n = 0 and 100 and path B at n = 50 and 150, where table[0] = 0 keeps the ladder current off. One clock after a swap out is reset to vcm, the finished bank is read for four clocks (oa plate to vcm, vg plate to out), the strobe is high in the third of these, and the bank is then reset for four clocks. At a swap the finishing bank's vg switch opens before its oa switch, so the held charge is set by a switch at vcm and its injection is an offset. Break-before-make is made inside the bank across both banks of a path and inside the core between the out reset and every read.
 
 With en low the sequencer holds pd and every analog branch is open. When en rises the macro spends 50 clocks in WAKE, resetting all four banks and out with every integrator open for four clocks and then holding each integrator on its zero-charge bank 1. The first frame's strobes at n = 4 and 54 carry no whole window and are suppressed, so the first valid sample is path A's at n = 104.
+
+Wake schedule
+-------------
+
+The sequencer (``rtl/eisfir_seq.sv``) has four states. en, rst_n and cont each pass through a two-flop synchroniser, and every output is a flip-flop output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - pd, awake
+     - Lasts
+     - Leaves for
+   * - OFF
+     - 1, 0
+     - while en is low, and after reset
+     - WAKE when en is high
+   * - WAKE
+     - 0, 1
+     - 50 clocks
+     - RUN
+   * - RUN
+     - 0, 1
+     - frames of 200 clocks
+     - SLEEP with cont = 0, once 16 valid strobes have been counted and the bank read last has been reset
+   * - SLEEP
+     - 1, 0
+     - until 5000 clocks after the start of the last WAKE
+     - WAKE
+
+With cont = 1 the macro stays in RUN. With cont = 0 each wake delivers a burst of 16 samples and the macro then sleeps, so a wake starts every 1 ms. In the recorded schedule (``eisfir.vectors`` with cont = 0, enable rising at 0.5 us) pd falls 0.8 us after en, the 16 strobes fall from 32.1 to 182.1 us, pd rises at 183.3 us and falls again at 1001.3 us, so the analog blocks are powered for 182 us of every 1,000 us. The strobe count compares with at least 16, and a count that reaches 16 in RUN with cont = 1 ends the run at the next bank reset after cont falls. The period restarts with every wake from OFF and otherwise runs on, so a run that cont = 1 has held past a period sleeps until the next point of the same 1 ms grid.
+
+en low or rst_n asserted leads from any state through OFF, and the next WAKE resets every bank again. When enable falls in a strobe clock, RUN lasts one more clock, so the read and sample_id outlast the strobe's falling edge, where the ADC samples. rst_n is asynchronous and ends a read at once.
+
+Integration notes
+-----------------
+
+vcm must come from a low-impedance reference. Every out reset, read and bank reset draws its charge from vcm, and the benches drive it from 0.6 V through 100 ohm with 10 nF, which the figures in this datasheet assume. A reference of 1 kohm and 100 nF settles over 100 us and left the first sample 0.25% low (design review, finding 16). The reference should rise with vdda, as the benches' does, because vcm held up while vdda is off forward-biases PMOS drains against unpowered wells.
+
+vddd and vdda should come from the same regulator and stay within 50 mV of each other. With vddd 60 mV below vdda a function run at typical lost 0.19 dB and its supply power moved by 1 nW (Recorded runs).
+
+The ADC samples out on the falling edge of sample. sample_id is valid from the start of the read, two clocks before sample rises, and holds until the next read begins. out is reset to vcm one clock before each read and the read lasts one clock past the strobe, so the sampling edge never meets a read's end. When en falls in a strobe clock, the read is held one more clock before OFF. rst_n is asynchronous, so a sample in whose strobe clock rst_n is asserted must be discarded.
+
+In OFF and SLEEP pd opens every branch between vdda and vssa and awake is low, and the macro draws its power-down current. With cont = 0 a wake starts every 1 ms and the 16 samples of a burst follow 32.1 us to 182.1 us after en's first rise (recorded schedule above). awake tells the system when the analog blocks draw current. The first sample of each path in a burst carries the first-window error described under DC accuracy.
 
 Performance
 -----------
@@ -175,36 +219,128 @@ Stopband per tone, each from one window in sine and cosine phase less that bank'
 
 The stopband bench plays zero input on path A's first three windows and the tones from its fourth, sine on bank 1 and cosine on bank 0. Bank 1's reference is path A's second window and bank 0's its third, both after a code edge, because the first window after the wake errs as described above.
 
-DC offset
----------
+The wake-up record below is the wakeup run at typical: en, out with each sample held at the strobe's fall, and sample and sample_id. The first valid strobe falls 31.75 us after en in the first wake and 31.55 us after it in the second. The wakeup deck saves neither awake nor pd.
 
-At zero input every held sample sits above vcm. The stopband bench prints each bank's zero-input output, relative to vcm at its strobe:
+.. image:: wakeup.png
+
+DC accuracy
+-----------
+
+Gain and offset are untrimmed. The tables below are printed by ``python3 -m eisfir.accuracy`` from the sign-off run named under Performance. The gain of each bank is the last sample of that bank in the wakeup run's two wakes, at +80% and -80% of full scale, so it is the DC gain. The offset at the corners is the stopband run's zero-input sample of each bank, relative to vcm at the strobe. The mismatch columns come from the image run's six samples at typical, whose offset is the midpoint of their +80% and -80% frames. The wakeup and image records hold no vcm, so 0.6 V is taken for it there. All are transistor figures, schematic blocks with the extracted ladder.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bank, zero-input output at out (mV)
+   * - Gain, source EMF to out (V/V)
      - typical
      - slow_cold
      - fast_hot
-   * - path A, bank 0 (third window)
-     - 38.103
-     - 23.919
-     - 46.294
-   * - path A, bank 1 (second window)
-     - 38.102
-     - 23.918
-     - 46.294
-   * - path B, bank 0 (first window after the wake)
-     - 37.620
-     - 23.437
-     - 45.811
-   * - path B, bank 1 (second window)
-     - 38.103
-     - 23.916
-     - 46.294
+     - typical, 6 mismatch samples
+   * - path A, bank 0
+     - 1.5570
+     - 1.7724
+     - 1.3728
+     - 1.5521 to 1.5562
+   * - path A, bank 1
+     - 1.5572
+     - 1.7725
+     - 1.3733
+     - 1.5551 to 1.5588
+   * - path B, bank 0
+     - 1.5549
+     - 1.7703
+     - 1.3708
+     - 1.5531 to 1.5557
+   * - path B, bank 1
+     - 1.5569
+     - 1.7723
+     - 1.3729
+     - 1.5555 to 1.5582
+   * - every bank, 10 kHz tone (function)
+     - 1.5084
+     - 1.7171
+     - 1.3301
+     -
 
-The offset comes from the ladder's steering gates. Every code change moves their channel and overlap charge, and a leg's share of it reaches vg while the leg is steered to vg and the dump node while it is steered away, so the switching is rectified into charge of one sign, about 0.98 pC a window at typical and none in clocks where the code holds. It does not follow the input, and the four banks of a nominal run agree within 3 uV once past the first window, which sits 0.48 mV lower for the reason given above. It is 19% of the +/- 0.2 V output range at typical and moves with the MOS corner and temperature, from 23.9 mV at slow_cold to 46.3 mV at fast_hot. With the gains of the function runs it is 25.3, 13.9 and 34.8 mV of source EMF. It is the macro's main untrimmed DC error. The convergence run below puts it 2.4% higher at reltol 1e-5 than at the sign-off tolerance. Smaller steering gates, gate edges shaped so that the NMOS and PMOS charges cancel, or a code order that steers each leg's charge both ways are the levers for a later revision.
+.. list-table::
+   :header-rows: 1
+
+   * - Offset at out, zero input (mV)
+     - typical
+     - slow_cold
+     - fast_hot
+     - typical, midpoint of +/-80%
+     - typical, 6 mismatch samples, midpoint
+   * - path A, bank 0
+     - 38.10
+     - 23.92
+     - 46.29
+     - 38.23
+     - 28.81 to 58.57
+   * - path A, bank 1
+     - 38.10
+     - 23.92
+     - 46.29
+     - 38.26
+     - 29.06 to 58.87
+   * - path B, bank 0
+     - 37.62
+     - 23.44
+     - 45.81
+     - 38.03
+     - 27.93 to 51.00
+   * - path B, bank 1
+     - 38.10
+     - 23.92
+     - 46.29
+     - 38.23
+     - 28.15 to 51.21
+   * - path A, bank 1, as source EMF over its gain
+     - 24.47
+     - 13.49
+     - 33.71
+     -
+     -
+
+The DC gain lies 3.2% above the function run's gain at 10 kHz, by the window's own droop at 10 kHz. The four banks' gains agree within 0.15% at each corner and within 0.3% over the mismatch samples, and the gain follows 1/((2 Rs + R) C) of the rppd and cap_cmim corners, from 1.373 at fast_hot to 1.772 at slow_cold.
+
+At zero input every held sample sits above vcm. The offset comes from the ladder's steering gates. Every code change moves their channel and overlap charge, and a leg's share of it reaches vg while the leg is steered to vg and the dump node while it is steered away, so the switching is rectified into charge of one sign, about 0.98 pC a window at typical and none in clocks where the code holds. It does not follow the input, and the four banks of a nominal run agree within 3 uV once past the first window after a wake. It is 19% of the +/- 0.2 V output range at typical and moves with the MOS corner and temperature, from 23.9 mV at slow_cold to 46.3 mV at fast_hot, which is 24.5, 13.5 and 33.7 mV of source EMF at the DC gain. The convergence run below puts it 2.4% higher at reltol 1e-5 than at the sign-off tolerance. Over the six mismatch samples it spreads from 28 to 59 mV at out, with both banks of a path within 0.3 mV of each other and the paths apart, as an amplifier's offset acting through the ladder's output conductance would move it (see Mismatch). The image runs draw their own mismatch, so their samples are not the amplifier bench's seeds. Smaller steering gates, gate edges shaped so that the NMOS and PMOS charges cancel, or a code order that steers each leg's charge both ways are the levers for a later revision.
+
+The first window of each path after a wake errs further (design note on the first window after a wake, ``doc/first_window_after_wake.rst``). In the first wake after power-up, while the bench's vcm still rises with the supply, the first samples of path A and path B lie 0.44 and 0.30 mV below the later ones at typical, 0.3% of the amplitude at 80% of full scale. Path B's first window is bank 0's zero-input sample in the stopband run, hence its lower offset in the table. A later wake finds vcm settled, and only path A's missing code edge, 0.06 to 0.10 mV, remains. With cont = 0 every burst starts with a wake, so in each burst of 16 the first sample of each path carries this error, and the mean of a burst moves by 0.05 mV at most after power-up and by under 0.01 mV in later bursts. A user who needs the last 0.1% drops the first two samples of a burst.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise figures are an estimate, and no transient row includes device noise. ``make noise`` runs ``benches/noise.sp`` at the three corners and ``eisfir/noise.py`` on each run. The deck holds one path's integrator loop as in the macro (extracted ladder, amplifier, bank with bank 0 integrating, bias and the bench's common mode), with the divider's 100 kohm and the other path's ladder at vin, and a 1 MH inductor that holds the integrator's DC point. At each distinct code of the window table a .noise run gives the noise at the bank's plates, referred to a current into vg, and an AC run gives the signal current per volt of source EMF. ngspice refuses .noise under KLU, so the deck selects the sparse solver.
+
+The held charge's noise is the sum over the window's 100 clocks of each clock's noise amplitude at that clock's code, which is the window's own transfer function applied to the noise density. It is folded at each path's 50 kS/s, and the two paths' noise is taken as independent in the 100 kS/s stream. The kT/C noise of the bank's reset and swap, of the out reset and of the read into the ADC's 1 pF is added as white noise. The total is referred to the source EMF through the same deck's gain and compared with a full-scale sine (0.125 V peak).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``make noise``, estimate, schematic blocks with the extracted ladder)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - one held sample at out, rms (uV)
+     - 288.6
+     - 315.1
+     - 259.6
+   * - input-referred noise from 1 Hz to 10 kHz, rms (uV)
+     - 119.4
+     - 114.9
+     - 121.1
+   * - SNR against a full-scale sine, 1 Hz to 10 kHz (dB)
+     - 57.4
+     - 57.7
+     - 57.3
+
+The amplifier's 1/f noise sets the figure (115.9 uV of the 119.4 uV at typical). It reaches vg as a current through the ladder's output conductance, as the amplifier's offset does, and the window passes it as it passes DC. The ladder gives 21.4 uV, the read into the ADC's load 16.5 uV and the divider's 100 kohm 5.9 uV. From 10 Hz rather than 1 Hz the typical figure is 104.2 uV (58.6 dB). The kit's rppd units make thermal noise in these runs: one unit alone gives the 40.71 nV/rtHz of an ideal 100 kohm at 27 C, and the units carry 99.6% of the ladder's noise current. The block shares are taken at code 128, and the deck's gain (1.585 at typical) lies 1.9% above that of the image runs, for a reason not traced, which moves the SNR by about 0.17 dB. The estimate was run once, beside other runs on this machine, in 3 minutes of wall time on two cores.
+
+Supply current of the wake schedule
+-----------------------------------
+
+The average supply current with cont = 0 is computed, not simulated as one record. The analog blocks are powered for 182 us of each 1,000 us period (the recorded schedule under Wake schedule), at the power bench's 23.60 uW at typical, 19.67 uA from 1.2 V, which is measured over a frame in RUN and is taken for WAKE's 50 clocks too. For the other 818 us the macro draws the power-down current, 70.0 nA at 85 C. The average is 19.67 uA x 0.182 + 0.070 uA x 0.818 = 3.64 uA, or 4.37 uW, at typical with the power-down current of 85 C. The active share sets it, and the power-down current adds 1.6%.
 
 Block figures
 -------------
@@ -449,6 +585,10 @@ The model carries no steering offset, so its zero-input samples sit at vcm. Ever
 The fit leaves at most 0.6% misfit from bit 2 up to bit 7 at typical, 3.9% for bit 2, 7.6% for bit 1 and 37% for bit 0, whose current departs from a delayed pole above 3 MHz for a reason not yet traced (weight 1/255 of the window). The model bench sweeps the model at every sidelobe peak of its own frequency-domain estimate from 100 kHz to 4.5 MHz (84 tones at typical, each over one window in sine and cosine phase against 10 kHz) and prints the worst rejection, its frequency and every parameter. A sample takes 65 to 85 s of CPU (about 12 s of it in Icarus) and 0.11 GB of memory at most, measured with ``signoff sim`` at the three corners on this machine under load.
 
 The model's tests give the committed table as an ideal staircase 47.97, 61.13 and 58.04 dB at 100 kHz, 300 kHz and 1.5 MHz, and 45.06 dB at 2.09 MHz with every bit b delayed by (7 - b) times 9.4 ns. With the parameters of the extracted ladder at typical the worst point of the model is the 2.09 MHz sidelobe, as the stopband budget of the architecture expects, and not the band edge.
+
+The plot shows the model from 100 kHz to 4.5 MHz at each corner, the nominal run and the mismatch sample of least rejection, with the transistor stopband tones of the same corner on it. The curves are ``eisfir/model.py`` run on a 10 kHz grid and at every sidelobe peak of its estimate, with the parameters that the model bench characterised in the sign-off run named under Performance, and each curve's worst point equals the rejection that the bench printed. ``make sheet-plots`` makes it, and the wake-up record below, from a run's spec folder.
+
+.. image:: model_stopband.png
 
 Virtual ground and the stopband at 1.5 MHz
 ------------------------------------------

@@ -76,7 +76,7 @@ The architecture was reviewed before design work by working concrete cases throu
      - Control bits decoded from a counter can glitch.
      - serious
      - Every control bit comes straight from a flip-flop.
-     - a test on the synthesised netlist (*not built*)
+     - the flow bench traces each control output of the synthesised and the routed netlist to a flip-flop's Q (row flow_unregistered_outputs); a register that resets to 1 is mapped onto a flip-flop with a preset, so pd comes from a Q as well
    * - 14
      - The start-up row passed a start-up branch that never turns off.
      - serious
