@@ -118,7 +118,9 @@ In OFF and SLEEP pd opens every branch between vdda and vssa and awake is low, a
 Performance
 -----------
 
-The figures are from the clean-clone CI run of commit 21d9ea3 on this machine (started 02:56 UTC on 2026-12-21, ``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml`` side by side, their ``spec/table.md``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). The ladder's run ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL, because two of the model bench's 48 mismatch samples gave no value: at fast_hot sample 7 an operating point of the characterisation did not converge, and at slow_cold sample 11 the characterisation ran past the bench's 10 minutes. Every other row was met or listed in ``signoff/pending``. The stopband_model row is now listed there too, with the figures of the other 46 samples, and the clean-clone run of the next commit, ac6b075, which changes only that list, is given under Simulation cost. In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same netlists at the same corner and seed. The benches and circuits of the whole-macro rows other than stopband and agreement are those of the earlier CI runs, and they gave the same figures to every printed digit.
+The figures are from the clean-clone CI run of commit 086e531 on this machine (started 07:00 UTC on 2026-12-21, ``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml`` side by side, their ``spec/table.md`` and ``spec/values.csv``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). Both runs ended in SIGNOFF PASS, and CI exited with 0. In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same netlists at the same corner and seed. The logic and flow rows are in the Sequencer section below.
+
+This run has the finished sequencer, with the burst schedule, the strobe hold and the cont synchroniser. Under the stimuli of every whole-macro bench (cont = 1, and en falling 14 clocks after a strobe in the wakeup bench) its outputs are the same clock for clock as those of the sequencer before, as compared while it was changed (``tests/test_sequencer_vectors.py`` now holds the digests of the recorded vectors and of the live benches' traces), and every figure of the whole-macro benches came out the same to the last printed digit as in the clean-clone run of commit ac6b075, the run before the sequencer was finished.
 
 .. list-table::
    :header-rows: 1
@@ -175,21 +177,21 @@ The figures are from the clean-clone CI run of commit 21d9ea3 on this machine (s
      -
    * - stopband_model: worst of 16 mismatch samples, 100 kHz to 4.5 MHz (dB)
      - 40 min
-     - 45.12 (16 of 16)
-     - 44.96 (15 of 16)
-     - 44.67 (15 of 16)
+     - 45.12
+     - 44.96
+     - 44.67
    * - stopband_model_stretch, the same figure (dB)
      - 45 (stretch)
-     - 45.12 (16 of 16)
-     - 44.96 (15 of 16)
-     - 44.67 (15 of 16)
+     - 45.12
+     - 44.96
+     - 44.67
    * - model_nominal: the model without mismatch (dB)
      - 40 min
      - 45.17
      - 45.49
      - 44.70
 
-The model rows' figures are the worst of the samples that gave a value. Every sample that ran met the 40 dB row, and the 45 dB stretch is missed at slow_cold and fast_hot, as the architecture's stopband budget expects with the measured lag of the ladder's low legs. The worst point of the model lies at the 2.09 MHz sidelobe at typical and fast_hot and at 143 kHz at slow_cold.
+The model rows' figures are the worst of the 16 samples. Every sample met the 40 dB row (45.12 to 45.20 dB at typical, 44.96 to 45.79 dB at slow_cold and 44.67 to 44.73 dB at fast_hot), and the 45 dB stretch is missed at slow_cold and fast_hot, as the architecture's stopband budget expects with the measured lag of the ladder's low legs. The worst point of the model lies at the 2.09 MHz sidelobe at typical and fast_hot and at 143 kHz at slow_cold.
 
 The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is set by the first sample of each path after the wake, which errs by -0.44 mV (path A) and -0.30 mV (path B) at typical. From the third sample on the typical record gives 76.5 dB, with HD2 at -78 dB and HD3 at -94 dB. The design note on the first window after a wake (``doc/first_window_after_wake.rst``) traces the error to bank 0 being reset while the bench's vcm is still rising after the supply, and to path A's first swap lacking the code edge that every later swap has. A mend in the wake sequence brought the typical function run to 75.29 dB, but its recorded vectors stopped two replayed benches in the solver, so it is not in the sequencer and stays in ``signoff/pending``. The first wake after power-up uses up to 59% of the 0.5% bound for the same reason, against at most 30% for the second wake (design review, finding 45).
 
@@ -449,6 +451,41 @@ The figures below are from the same CI run, on the schematic of each block excep
 
 The bootstrapped switch's largest device voltage exceeds its own target of vdd + 0.1 V at slow_cold, across the gate-discharge cascode at turn-off, and its boot capacitor's top plate falls about 0.5 V below vdda at turn-off at every corner. The PMOS wells sit on the higher of the top plate and vdda, so the fall forward-biases no junction. Both are listed in ``signoff/pending``. A redesigned switch held the top plate within 0.05 V of vdda but stopped the whole-macro runs at power-up at slow_cold, and it was withdrawn (failure note on the top plate of the bootstrapped switch).
 
+Sequencer
+---------
+
+The sequencer is checked in Icarus around the model and taken through the kit's stock OpenROAD flow. The logic bench (``benches/logic_bench.sv``, run by ``benches/logic.py``) predicts every output of every clock from its own frame count and its own copy of the schedule's constants, with the code table from the window generator, and compares. It covers every window of both paths, the first frame's suppressed strobes, en falling in each of the 200 clocks of a frame and rising again, rst_n asserted in every state, cont moved in every state and 1 ps either side of the RUN or SLEEP decision, a whole SLEEP to WAKE cycle with its 16 strobes and 5000-clock period, and 164 held samples of the model against a DC input. The reset bench (``benches/reset.py``) starts two sequencers with every register unknown, one reset by an edge and one held in reset from time zero, and counts every output bit seen unknown after reset, through WAKE, RUN and SLEEP and after a second reset. The flow bench (``flow/run.py``) synthesises, places, builds the clock tree and routes the sequencer at the slow and fast corners, times the routed design with a 5% derate at each corner, and traces every control output to a flip-flop's Q in the synthesised and the routed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+   * - logic_bench: failed checks
+     - 0 max
+     - 0
+   * - logic_checks: checks made
+     - 50 min
+     - 3,627
+   * - logic_reset: outputs unknown after reset
+     - 0 max
+     - 0
+   * - flow_violations: routing DRC, antenna and slew, capacitance and fanout violations
+     - 0 max
+     - 0
+   * - flow_setup: worst setup slack, slow and fast with a 5% derate (ns)
+     - 0 min
+     - 158.844
+   * - flow_hold: worst hold slack, slow and fast with a 5% derate (ns)
+     - 0 min
+     - 0.056
+   * - flow_unregistered_outputs (the project's own row): control bits not driven by a flip-flop's Q
+     - 0 max
+     - 0
+
+The clock is 5 MHz, and inputs and outputs have a budget of 20% of the period from the clock's mean arrival at the registers. The worst hold is at the fast corner. The die is 190 um square. With the path B offset of 49 clocks planted (fault sequencer_offset) the logic bench counted 904 failed checks in a run of the patched copy made while the sequencer was finished, and the CI run's fault check caught it.
+
 Ladder layout
 -------------
 
@@ -561,7 +598,7 @@ The real-number model (``model/eisfir_model.sv``) has the ports of eisfir_core, 
 - The current into vg is the sum over the set bits, reduced by 1 / (1 + g_out(code) R_vg), where g_out is the ladder's output conductance at the code and R_vg the loop's resistance seen at vg.
 - The current integrates on the bank that int selects, a read puts out at vcm plus the bank's charge over its capacitance seen from out, rst clears a bank and orst puts out at vcm.
 
-The model carries no steering offset, so its zero-input samples sit at vcm. Every parameter comes from block runs that the model bench (``benches/model.py``, ``eisfir/model.py``) makes at the corner and seed that signoff sets, in one ngspice session on one netlist with .op and .ac analyses only. The netlist is the bias, two copies of ``spice/eisfir_path.spice`` with vg and oa brought out as ports (the ladder is the extracted netlist), the out node with the ADC load and the reset switch, and vin with its source. A 1 MH inductor from oa to vg gives each integrator a DC operating point and is open from 10 kHz up. An operating point of the same netlist in a first ngspice session supplies the starting values, because every operating point of the deck otherwise needs gmin stepping.
+The model carries no steering offset, so its zero-input samples sit at vcm. Every parameter comes from block runs that the model bench (``benches/model.py``, ``eisfir/model.py``) makes at the corner and seed that signoff sets, in one ngspice session on one netlist with .op and .ac analyses only. The netlist is the bias, two copies of ``spice/eisfir_path.spice`` with vg and oa brought out as ports (the ladder is the extracted netlist), the out node with the ADC load and the reset switch, and vin with its source. A 1 MH inductor from oa to vg gives each integrator a DC operating point and is open from 10 kHz up. An operating point of the same netlist in a first ngspice session supplies the starting values, because every operating point of the deck otherwise needs gmin stepping. That first session is repeated from its own values until its point is a DC solution, with no fallback to a transient operating point and with each hold inductor a short to within 1 mV, at most three times. In two samples a transient fallback had left the hold inductors charging, and every block run of those samples then failed to converge (failure note on the model samples whose operating points did not converge).
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +641,7 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run of commit 21d9ea3 took 3,295 s (55 minutes) of wall time and 24,416 s of CPU (24,314 s user and 102 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores. The clean-clone run of commit ac6b075, which adds only the stopband_model row to ``signoff/pending``, ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the ladder with exit 0, the same figures and the same two model samples without a value, in 3,451 s of wall time and 25,449 s of CPU (25,342 s user, 107 s system), alone on the machine. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 0.9 to 1.6 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 35 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
+The clean-clone CI run of commit 086e531 took 3,397 s (57 minutes) of wall time and 25,462 s of CPU (25,338 s user and 124 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores, and ended in SIGNOFF PASS for the macro and the ladder. The run before it, of commit ac6b075, without the sequencer's flow and logic benches, took 3,451 s and 25,449 s, and the one before that, of commit 21d9ea3, 3,295 s and 24,416 s. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the flow and logic run beside the long transistor runs and the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 1.2 to 1.7 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 30 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
 
 Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
 
@@ -620,49 +657,49 @@ Every whole-macro bench prints the seconds that ngspice reports for its transien
    * - function
      - live
      - 224
-     - 1669, 1.49, 88.0
-     - 1677, 1.50, 86.4
-     - 1802, 1.61, 93.1
+     - 1712, 1.53, 88.0
+     - 1680, 1.50, 86.4
+     - 1845, 1.65, 93.1
    * - stopband
      - replayed
      - 232.4
-     - 1302, 1.12, 65.7
-     - 1302, 1.12, 66.7
-     - 1413, 1.22, 68.2
+     - 1475, 1.27, 65.7
+     - 1467, 1.26, 66.7
+     - 1512, 1.30, 68.2
    * - wakeup
      - live
      - 150
-     - 1087, 1.45, 83.6
-     - 1042, 1.39, 80.4
-     - 1122, 1.50, 87.4
+     - 1092, 1.46, 83.6
+     - 1067, 1.42, 80.4
+     - 1163, 1.55, 87.4
    * - agreement (its transistor run)
      - replayed
      - 152.4
-     - 922 s of CPU
+     - 914 s of CPU
      -
      -
    * - image (each of 6 samples)
      - replayed
      - 114
-     - 657 to 764, 1.34 on sample 1, 68.4
+     - 668 to 766, 1.25 on sample 1, 68.4
      -
      -
    * - power
      - replayed
      - 52.4
-     - 248, 0.95, 56.8
+     - 340, 1.30, 56.8
      -
      -
    * - powerdown (85 C)
      - replayed
      - 30
-     - 5, 0.03, 2.8
+     - 8, 0.05, 2.8
      -
      -
 
-The model bench's 48 mismatch samples and 3 nominal runs took 65 to 85 s of CPU each in runs made while designing, and about 17 minutes of the CI run's wall time on eight cores. The agreement bench's model half took 70 s. The function and stopband runs are the longest single runs (22 to 30 minutes of analysis each), and the image bench, with six samples, costs the most in all among the transistor rows. The CPU of the block benches, the ladder's checks, the planted faults (100 s of wall time for both) and the tests was not measured apart from the total.
+The model bench's 48 mismatch samples and 3 nominal runs took 65 to 85 s of CPU each in runs made while designing, 141 and 150 s for the two samples rerun with the mended starting point beside other work, and about 15 minutes of the CI run's wall time on eight cores. The agreement bench's model half took 70 s. The flow bench took 584 s of wall time and 577 s of CPU on one core, and the logic and reset benches about 20 s together. The function and stopband runs are the longest single runs (24 to 31 minutes of analysis each), and the image bench, with six samples, costs the most in all among the transistor rows. The spec check of the macro's configuration took 3,145 s of wall time and its three planted faults 166 s. The CPU of the block benches, the ladder's checks and the tests was not measured apart from the total.
 
-The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from the slower earlier runs with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image, and 50 for agreement (2.7 s a clock over its 762 clocks plus the model's block runs). The model bench has 10 minutes a sample, and one sample at slow_cold ran past them in the CI run above (``signoff/pending``).
+The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from the slower earlier runs with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image, and 50 for agreement (2.7 s a clock over its 762 clocks plus the model's block runs). The model bench has 10 minutes a sample, the flow 25 minutes (about twice its time on one core), and the logic and reset benches 5 minutes each.
 
 Levers taken and tried:
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's state sequences and the CPU time of the longest run. Each finding below is a failing case of the original plan, the fix now in the design, and the run that covers it. A cover marked *not built* is listed in ``signoff/pending``.
+The architecture was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, the sequencer's state sequences and the CPU time of the longest run. Each finding below is a failing case of the original plan, the fix now in the design, and the run that covers it.
 
 .. list-table::
    :header-rows: 1

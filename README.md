@@ -26,7 +26,7 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 21d9ea3 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`). In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has every corner's figure, the DC offset of each bank, the model, the block figures, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. The ladder's run ended in SIGNOFF PASS. The macro's ended in SIGNOFF FAIL because two of the 48 model samples gave no value; that row is now in `signoff/pending`, and the clean-clone CI run of commit ac6b075 ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the ladder, with exit 0, the same figures, 3,451 s of wall time and 25,449 s of CPU. SIGNOFF OPEN is not a sign-off: every row or part that is not met or not built yet is listed in `signoff/pending`.
+The figures below are from the clean-clone CI run of commit 086e531 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`), which ended in SIGNOFF PASS for the macro and for the ladder. In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has the wake schedule, integration notes, every corner's figure, DC accuracy, the noise estimate, the supply current of the wake schedule, the model, the block figures, the sequencer's logic and flow, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. Figures that are not met, and parts of the design review that are open, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -37,14 +37,17 @@ The figures below are from the clean-clone CI run of commit 21d9ea3 on this mach
 | image: interleaving image over 6 mismatch samples | 35 dB min | 59.81 dB | typical, sample 1 | met in every sample |
 | active_power | 40 uW max | 23.60 uW | typical | met |
 | powerdown at 85 C | 200 nA max | 70.0 nA | typical | met |
-| stopband_model: model with mismatch, 100 kHz to 4.5 MHz | 40 dB min | 44.67 dB | fast_hot | met in 46 of 48 samples; two samples' characterisation did not converge or finish (pending) |
-| stopband_model_stretch | 45 dB (stretch) | 44.67 dB | fast_hot | missed at slow_cold and fast_hot, printed (pending) |
+| stopband_model: model with mismatch, 100 kHz to 4.5 MHz | 40 dB min | 44.67 dB | fast_hot, sample 4 | met in all 48 samples |
+| stopband_model_stretch | 45 dB (stretch) | 44.67 dB | fast_hot, sample 4 | missed at slow_cold and fast_hot, printed (pending) |
 | model_nominal (the project's own row): the model without mismatch | 40 dB min | 44.70 dB | fast_hot | met at every corner |
 | stability, startup, their mismatch rows | 60 deg min, 5 us max | 60.2 deg, 1.38 us | slow_cold | met |
 | linearity of the drawn ladder, and over mismatch | 0.5 LSB max | 0.173 LSB, 0.300 LSB | slow_cold, sample 1 | met, extracted; DRC clean, LVS match |
-| logic_bench, logic_checks, logic_reset, flow_violations, flow_setup, flow_hold | | | | not built (pending) |
+| logic_bench, logic_checks: self-checking sequencer bench around the model | 0 failures max, 50 checks min | 0 failures, 3,627 checks | no corner | met; the planted path B offset is caught |
+| logic_reset: outputs unknown after reset in Icarus | 0 max | 0 | no corner | met |
+| flow_violations, flow_setup, flow_hold: sequencer through the stock OpenROAD flow, slow and fast with a 5% derate | 0 max, 0 ns min, 0 ns min | 0, 158.84 ns, 0.056 ns | slow (setup), fast (hold) | met |
+| flow_unregistered_outputs (the project's own row): control bits not straight from a flip-flop | 0 max | 0 | no corner | met |
 
-Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. CI took 3,295 s (55 minutes) of wall time and 24,416 s of CPU alone on eight cores, within the 90 minutes that it is held to here but over the specification's aim of 30 minutes. A machine of fewer than eight cores cannot run it within CI's 120 minutes. Both misses are listed in `signoff/pending`.
+Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. The noise estimate from .noise gives 119 uV rms of source EMF from 1 Hz to 10 kHz at typical (57.4 dB against a full-scale sine), mostly the amplifier's 1/f noise. With cont = 0 the wake schedule draws 3.64 uA on average at typical, computed from the active power and the power-down current. CI took 3,397 s (57 minutes) of wall time and 25,462 s of CPU alone on eight cores, within the 90 minutes that it is held to here but over the specification's aim of 30 minutes, which is listed in `signoff/pending`. A machine of fewer than eight cores cannot run it within CI's 120 minutes.
 
 ## Running
 
@@ -55,9 +58,11 @@ make sim
 make test
 ```
 
-`make signoff` runs the whole sign-off, every bench at every corner and the ladder's DRC, LVS and extracted linearity, as CI does (`.ci/run`, which runs the ladder's configuration beside the macro's). `make layout` draws the ladder into `build/layout/`, and `make layout-picture` renders `doc/ladder_layout.png` from it. Runs outside CI, whose results are written in the datasheet and the design notes: `make crossings` (the blocks at the crossed corners), `make recorded` (overload, control skew, low vddd and a hot slow function run) `make probes` (virtual ground, stopband and first-window probes) and `make convergence` (the function and stopband decks at reltol 1e-5 against 1e-4).
+`make sim` runs the function deck at typical, 224 us of the whole macro, and took 33 minutes of wall time and 1,972 s of CPU on one core of this machine with other work beside it, in a run of the function deck of commit 5ca5b6b (57.60 dB, the CI figure).
 
-The project needs `signoff`, the sign-off command of this workplace, which runs the benches through ngspice at the corners of the specification and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), KLayout 0.30 for the ladder's layout script, Magic and Netgen for signoff's extraction and LVS, and Python 3.11.
+`make signoff` runs the whole sign-off, every bench at every corner and the ladder's DRC, LVS and extracted linearity, as CI does (`.ci/run`, which runs the ladder's configuration beside the macro's). `make layout` draws the ladder into `build/layout/`, and `make layout-picture` renders `doc/ladder_layout.png` from it. `make logic` runs the sequencer's logic and reset benches in Icarus (seconds), and `make flow` takes the sequencer through the stock OpenROAD flow (about 7 minutes on two cores). Runs outside CI, whose results are written in the datasheet and the design notes: `make crossings` (the blocks at the crossed corners), `make recorded` (overload, control skew, low vddd and a hot slow function run) `make probes` (virtual ground, stopband and first-window probes) `make convergence` (the function and stopband decks at reltol 1e-5 against 1e-4), `make noise` (the noise estimate at the three corners), and `make sheet-plots` and `make accuracy` (the datasheet's plots and DC accuracy tables from a sign-off run's folder, `SHEET_RUN`).
+
+The project needs `signoff`, the sign-off command of this workplace, which runs the benches through ngspice at the corners of the specification and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), KLayout 0.30 for the ladder's layout script, Magic and Netgen for signoff's extraction and LVS, OpenROAD, Yosys and the stock OpenROAD flow under `FLOW_HOME` for the sequencer's flow, and Python 3.11.
 
 ## Layout of the project
 
@@ -66,10 +71,11 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 | `spice/` | one hand-written subcircuit a block: eisfir_bias, eisfir_ladder, eisfir_ota and eisfir_bootsw (leaf cells), eisfir_bank, eisfir_path and eisfir_core (composition) |
 | `rtl/` | the sequencer `eisfir_seq.sv`, its generated window table and the recorder testbench |
 | `model/` | the real-number model of the core `eisfir_model.sv` and its stopband testbench around the sequencer |
-| `benches/` | plain ngspice decks, one a row, block characterisation decks, and the command benches of the model (`model.py`) and the agreement (`agreement.py`); `benches/crossings/` and `benches/probes/` hold the configurations and decks of runs outside CI, `benches/recorded.toml` the recorded runs and `benches/convergence.toml` the convergence runs |
+| `benches/` | plain ngspice decks, one a row, block characterisation decks, the command benches of the model (`model.py`), the agreement (`agreement.py`) and the logic (`logic.py`, `reset.py` with their testbenches), and the noise deck; `benches/crossings/` and `benches/probes/` hold the configurations and decks of runs outside CI, `benches/recorded.toml` the recorded runs and `benches/convergence.toml` the convergence runs |
 | `eisfir/` | the window generator, the vector recorder, the model's characterisation and sweep, and the measurements (Python) |
+| `flow/` | the sequencer's flow script, its flow settings and constraints, and the control-output check |
 | `layout/` | the klayout.db script that draws one path's ladder, and the script that renders its picture |
 | `signoff/` | the sign-off configurations of the macro and of the drawn ladder, the locked limits and the pending list |
-| `mk/` | the Makefile's parts: sequencer, layout, recorded runs and probes |
+| `mk/` | the Makefile's parts: sequencer, layout, recorded runs, probes, convergence, logic, flow, noise and plots |
 | `doc/` | the datasheet, the design review table, design notes (ladder layout, crossed corners and mismatch, virtual ground and stopband) and notes on design failures |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
