@@ -74,7 +74,7 @@ With en low the sequencer holds pd and every analog branch is open. When en rise
 Wake schedule
 -------------
 
-The sequencer (``rtl/eisfir_seq.sv``) has four states. en, rst_n and cont each pass through a two-flop synchroniser, and every output is a flip-flop output.
+The sequencer (``rtl/eisfir_seq.sv``) has four states. en and cont each pass through a two-flop synchroniser, rst_n is released through one, and every output is a flip-flop output.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ vddd and vdda should come from the same regulator and stay within 50 mV of each 
 
 The ADC samples out on the falling edge of sample. sample_id is valid from the start of the read, two clocks before sample rises, and holds until the next read begins. out is reset to vcm one clock before each read and the read lasts one clock past the strobe, so the sampling edge never meets a read's end. When en falls in a strobe clock, the read is held one more clock before OFF. rst_n is asynchronous, so a sample in whose strobe clock rst_n is asserted must be discarded.
 
-In OFF and SLEEP pd opens every branch between vdda and vssa and awake is low, and the macro draws its power-down current. With cont = 0 a wake starts every 1 ms and the 16 samples of a burst follow 32.1 us to 182.1 us after en's first rise (recorded schedule above). awake tells the system when the analog blocks draw current. The first sample of each path in a burst carries the first-window error described under DC accuracy.
+In OFF and SLEEP pd opens every branch between vdda and vssa and awake is low, and the macro draws its power-down current. With cont = 0 a wake starts every 1 ms, and the 16 strobes of a burst fall 30.8 to 180.8 us after pd falls (recorded schedule above). awake tells the system when the analog blocks draw current. The first sample of each path in a burst carries the first-window error described under DC accuracy.
 
 Performance
 -----------
