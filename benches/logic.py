@@ -2,7 +2,6 @@ import argparse
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -10,7 +9,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from eisfir import model, window  # noqa: E402
+from eisfir import icarus, model, window  # noqa: E402
+from eisfir.wave import run_command  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic_bench.sv"
 MODEL = ROOT / "model" / "eisfir_model.sv"
@@ -40,15 +40,6 @@ def ideal_parameters():
     return parameters
 
 
-def run_folder(argument):
-    if argument is not None:
-        return argument
-    value = os.environ.get("SIGNOFF_DIR")
-    if not value:
-        raise LogicError("give a folder or run this bench through signoff (SIGNOFF_DIR)")
-    return pathlib.Path(value)
-
-
 def count(text, name):
     found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
@@ -62,7 +53,7 @@ def main(argv=None):
     parser.add_argument("--rtl", type=pathlib.Path, default=ROOT / "rtl", help="sequencer sources")
     parser.add_argument("--list", action="store_true", help="log the checks that pass as well")
     arguments = parser.parse_args(argv)
-    folder = run_folder(arguments.folder).resolve()
+    folder = icarus.run_folder(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     rtl = arguments.rtl.resolve()
 
@@ -70,25 +61,13 @@ def main(argv=None):
     (folder / "window.hex").write_text("".join(f"{code:02x}\n" for code in table))
     (folder / "model_parameters.txt").write_text(model.parameter_text(ideal_parameters()))
 
-    binary = folder / "logic_bench.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(rtl), "-s", "logic_bench", "-o", str(binary),
-         str(rtl / "eisfir_seq.sv"), str(MODEL), str(BENCH)],
-        capture_output=True, text=True)
-    (folder / "build.log").write_text(build.stdout + build.stderr)
-    if build.returncode != 0:
-        raise LogicError(f"iverilog failed: {build.stderr.strip()[-400:]}")
-
     plusargs = [f"+window={folder / 'window.hex'}", f"+parameters={folder / 'model_parameters.txt'}",
                 f"+unit_resistance={UNIT_RESISTANCE:g}"]
     plusargs += [f"+c_on_{bank}={value:.9e}" for bank, value in CAPACITANCE.items()]
     if arguments.list:
         plusargs.append("+list")
-    result = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=folder)
-    log = result.stdout + result.stderr
-    (folder / "logic.log").write_text(log)
-    if result.returncode != 0:
-        raise LogicError(f"the testbench stopped with code {result.returncode}: {log.strip()[-400:]}")
+    log = icarus.simulate(folder, "logic_bench", [rtl / "eisfir_seq.sv", MODEL, BENCH], rtl, plusargs,
+                          log="logic.log")
 
     checks, failures = count(log, "checks"), count(log, "failures")
     for line in log.splitlines():
@@ -100,8 +79,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main)

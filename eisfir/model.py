@@ -491,6 +491,40 @@ def parameter_text(parameters):
     return "\n".join(lines) + "\n"
 
 
+def read_parameters(path):
+    """The names and values of a file that parameter_text wrote."""
+    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["eisfir_model", "2"] or lines[-1] != ["end"]:
+        raise ModelError(f"{path} is not a model parameter file of version 2")
+    try:
+        parameters = parameter_values(lines)
+    except (ValueError, IndexError):
+        raise ModelError(f"{path} holds a line that is not a name and a number") from None
+    if not all(math.isfinite(value) for value in parameters.values()):
+        raise ModelError(f"{path} holds a value that is not finite")
+    return parameters
+
+
+def parameter_values(lines):
+    parameters, index = {}, 1
+    while index < len(lines) - 1:
+        fields = lines[index]
+        if fields[0].startswith("codes_") and len(fields) == 2:
+            path_name, count = fields[0][len("codes_"):], int(fields[1])
+            for row in lines[index + 1:index + 1 + count]:
+                if len(row) != 3:
+                    raise ValueError(row)
+                parameters[f"g_in_{path_name}_{int(row[0])}"] = float(row[1])
+                parameters[f"g_out_{path_name}_{int(row[0])}"] = float(row[2])
+            index += 1 + count
+            continue
+        if len(fields) != 2:
+            raise ValueError(fields)
+        parameters[fields[0]] = float(fields[1])
+        index += 1
+    return parameters
+
+
 # model runs
 
 def lanes_for(frequencies, per_lane):

@@ -57,32 +57,6 @@ def window_response(output, logs):
 
 # model stopband
 
-def read_parameters(path):
-    """A model_parameters.txt back into the names that eisfir.model uses."""
-    lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["eisfir_model", "2"] or lines[-1] != ["end"]:
-        raise ValueError(f"{path} is not a model parameter file of version 2")
-    parameters, index = {}, 1
-    while index < len(lines) - 1:
-        fields = lines[index]
-        if fields[0].startswith("codes_") and len(fields) == 2:
-            path_name, count = fields[0][len("codes_"):], int(fields[1])
-            for row in lines[index + 1:index + 1 + count]:
-                if len(row) != 3:
-                    raise ValueError(f"{path}: garbled code row {row}")
-                parameters[f"g_in_{path_name}_{int(row[0])}"] = float(row[1])
-                parameters[f"g_out_{path_name}_{int(row[0])}"] = float(row[2])
-            index += 1 + count
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"{path}: garbled line {fields}")
-        parameters[fields[0]] = float(fields[1])
-        index += 1
-    if not all(np.isfinite(value) for value in parameters.values()):
-        raise ValueError(f"{path} holds a value that is not finite")
-    return parameters
-
-
 def rejection_of(folder):
     """rejection_db that the model bench printed in a run folder, or None where the run gave none."""
     log = pathlib.Path(folder) / "command.log"
@@ -110,7 +84,7 @@ def model_curve(parameter_file, cache):
     """Response of the model to full-scale tones over the band against 10 kHz, in dB, from
     eisfir.model's own run on the band grid and every sidelobe peak of its estimate."""
     parameter_file = pathlib.Path(parameter_file)
-    parameters = read_parameters(parameter_file)
+    parameters = model.read_parameters(parameter_file)
     frequencies = sorted({round(float(value), 3) for value in window.band_grid(GRID_SPACING)}
                          | set(model.candidates(parameters)))
     digest = hashlib.sha256(parameter_file.read_bytes()).hexdigest()

@@ -51,9 +51,9 @@ def crossings(time, value, level, rising):
 
 
 def run_command(main):
-    """Run a measurement's main, turning a bad input into a message and exit code 1."""
+    """Run a measurement's main, turning a bad input or a missing file or tool into a message and exit code 1."""
     try:
         sys.exit(main())
-    except ValueError as error:
+    except (ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,14 +9,13 @@ import subprocess
 import sys
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import control_outputs  # noqa: E402
-
 FLOW = pathlib.Path(__file__).resolve().parent
 ROOT = FLOW.parent
 PLATFORM = "ihp-sg13g2"
 DESIGN = "eisfir_seq"
-TOOLS = ("make", "yosys", "openroad", "klayout")
+TOOLS = ("make", "yosys", "openroad", "sta", "klayout")
+CONTROL_PORTS = ("sample", "sample_id", "awake", "code_a", "code_b", "int_a", "int_b",
+                 "rd_a", "rd_b", "rst_a", "rst_b", "orst", "pd")
 CORNERS = ("slow", "fast")
 SLOW_LIBERTY = "sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST_LIBERTY = "sg13g2_stdcell_fast_1p32V_m40C.lib"
@@ -91,13 +90,23 @@ def antenna_count(log):
     return int(found[0])
 
 
-def netlist_check(netlist, liberty, buffers):
-    if not netlist.is_file():
+def netlist_check(netlist, liberty, buffers, top=DESIGN, ports=CONTROL_PORTS):
+    """[(port bit, met, driver)] from flow/control_outputs.tcl in sta. With buffers, a chain of
+    non-inverting single-input cells (port buffers and hold delay cells) may stand before the port."""
+    if not pathlib.Path(netlist).is_file():
         raise FlowError(f"netlist missing: {netlist}")
-    try:
-        return control_outputs.check(netlist, liberty, DESIGN, control_outputs.CONTROL_PORTS, buffers)
-    except control_outputs.NetlistError as error:
-        raise FlowError(f"netlist not read: {error}") from None
+    environment = dict(os.environ, CHECK_NETLIST=str(netlist), CHECK_LIBERTY=" ".join(map(str, liberty)),
+                       CHECK_TOP=top, CHECK_PORTS=" ".join(ports), CHECK_BUFFERS=str(int(buffers)))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "control_outputs.tcl")],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, env=environment)
+    text = done.stdout + done.stderr
+    results = [(bit, verdict == "met", how) for verdict, bit, how in
+               re.findall(r"(?m)^(met|missed) (\S+) (.+)$", text)]
+    checked = re.findall(r"(?m)^checked (\d+)$", text)
+    if done.returncode != 0 or len(checked) != 1 or int(checked[0]) != len(results) or not results:
+        error = re.findall(r"(?m)^error: (.+)$", text)
+        raise FlowError(f"netlist not read: {error[0] if error else text.strip()[-300:]}")
+    return results
 
 
 def flow(options):
@@ -138,10 +147,10 @@ def flow(options):
     electrical = counted(reports / "electrical.rpt", r"(?m)\(VIOLATED\)\s*$", "violator")
 
     # control outputs
-    liberty = control_outputs.read_liberty([platform_libraries / SLOW_LIBERTY])
+    liberty = [platform_libraries / SLOW_LIBERTY]
     synthesised = netlist_check(results / "1_2_yosys.v", liberty, buffers=False)
     final = netlist_check(results / "6_final.v", liberty, buffers=True)
-    missed = sorted({bit for bit, met, _, _ in synthesised + final if not met})
+    missed = sorted({bit for bit, met, _ in synthesised + final if not met})
 
     elapsed = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -152,13 +161,13 @@ def flow(options):
         print(f"{corner}: setup {setup[corner]:.3f} ns, hold {hold[corner]:.3f} ns, derate 0.95 early, 1.05 late")
     print(f"routing: {drc} DRC markers on the final layout, {antennas} antenna nets, "
           f"{electrical} slew, capacitance or fanout violators")
-    print(f"1_2_yosys.v: {sum(met for _, met, _, _ in synthesised)} of {len(synthesised)} control bits "
+    print(f"1_2_yosys.v: {sum(met for _, met, _ in synthesised)} of {len(synthesised)} control bits "
           "straight from a flip-flop's Q")
-    print(f"6_final.v: {sum(met for _, met, _, _ in final)} of {len(final)} control bits from a flip-flop's Q "
+    print(f"6_final.v: {sum(met for _, met, _ in final)} of {len(final)} control bits from a flip-flop's Q "
           "through flow-inserted buffers only")
     for name, results_of in (("1_2_yosys.v", synthesised), ("6_final.v", final)):
-        for bit, met, how, chain in results_of:
-            if not met or len(chain) > 1:
+        for bit, met, how in results_of:
+            if not met or ", " in how:
                 print(f"  {name} {bit}: {'' if met else 'not met, '}{how}")
     print(f"violations = {drc + antennas + electrical}")
     print(f"setup_slack_ns = {min(setup.values()):.3f}")

@@ -117,6 +117,18 @@ def test_bad_parameter_file(tmp_path, case):
         model.run_model({}, [10e3], tmp_path, parameter_file=CASES / case)
 
 
+def test_parameter_file_reads_back(tmp_path):
+    parameters = model.ideal_parameters(section_lag=9.4e-9)
+    path = tmp_path / "model_parameters.txt"
+    path.write_text(model.parameter_text(parameters))
+    assert model.read_parameters(path) == pytest.approx(parameters, rel=1e-8)
+
+
+def test_garbled_parameter_file_is_refused():
+    with pytest.raises(model.ModelError):
+        model.read_parameters(CASES / "model_garbled.txt")
+
+
 def test_unknown_code_fails(tmp_path):
     parameters = model.ideal_parameters()
     del parameters["g_in_a_38"], parameters["g_out_a_38"]

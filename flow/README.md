@@ -10,7 +10,7 @@ python3 flow/run.py --out build/flow
 
 `--rtl` names another folder holding `eisfir_seq.sv` and `eisfir_window.svh`, and `--cores` is 1 or 2 (2 by default). The flow's work, logs, reports and results go under the `--out` folder, and the script's own reports under its `report/` folder. `make flow` runs the same with `mk/flow.mk`. A run takes about 7 minutes with two cores and 10 with one, most of it in detailed routing.
 
-The script needs `make`, `yosys`, `openroad` and `klayout` on the PATH, the flow under `FLOW_HOME`, and the `signoff` command, whose `sdc.tcl` the constraints source. A missing tool, a failed step or a report that can't be read stops it with a non-zero exit and no figure.
+The script needs `make`, `yosys`, `openroad`, `sta` and `klayout` on the PATH, the flow under `FLOW_HOME`, and the `signoff` command, whose `sdc.tcl` the constraints source. A missing tool, a failed step or a report that can't be read stops it with a non-zero exit and no figure.
 
 ## Figures
 
@@ -45,10 +45,9 @@ The kit has no flip-flop with an asynchronous set alone, and the flow's own mapp
 
 ## Control outputs
 
-`flow/control_outputs.py` reads a gate netlist and the Liberty file and traces each bit of the control outputs (sample, sample_id, awake, code_a, code_b, int_a, int_b, rd_a, rd_b, rst_a, rst_b, orst and pd, 34 bits) to its driver. A bit passes when its driver is a flip-flop's output whose Liberty function is the stored state (Q, not Q_N). In the synthesised netlist (`1_2_yosys.v`) nothing may stand between the Q and the port. In the routed netlist (`6_final.v`) the flow puts a port buffer on every output, and hold repair can add a delay cell ahead of it, so there a chain of single-input, non-inverting cells (buffers and delay cells) may stand between the Q and the port. Such a chain can't glitch, because each of its cells follows one input. The script lists every bit that passes more than one cell. The checker can be run alone:
+`flow/control_outputs.tcl`, run by OpenSTA (`sta`) on a gate netlist and the kit's Liberty, traces each bit of the control outputs (sample, sample_id, awake, code_a, code_b, int_a, int_b, rd_a, rd_b, rst_a, rst_b, orst and pd, 34 bits) to its driver. A bit passes when its driver is a register output that OpenSTA finds (`all_registers -output_pins`) and the pin is the flip-flop's true output Q, not Q_N. In the synthesised netlist (`1_2_yosys.v`) nothing may stand between the Q and the port. In the routed netlist (`6_final.v`) the flow puts a port buffer on every output, and hold repair can add a delay cell ahead of it, so there a chain of cells that Liberty marks as buffers may stand between the Q and the port. Such a chain can't glitch, because each of its cells follows one input. The script lists every bit that passes more than one cell, and fails on a netlist that OpenSTA can't read or a cell that no Liberty file holds. It takes its inputs from the environment:
 
 ```
-python3 flow/control_outputs.py NETLIST --liberty LIBERTY [--buffers]
+CHECK_NETLIST=NETLIST CHECK_LIBERTY=LIBERTY CHECK_TOP=eisfir_seq CHECK_PORTS="sample pd" CHECK_BUFFERS=0 \
+  sta -no_init -exit flow/control_outputs.tcl
 ```
-
-It exits with 0 when every bit passes, 1 when some do not, and 2 when the netlist or Liberty can't be read. It reads named connections, `assign` between nets and constants, and cells from Liberty, and refuses anything else.
