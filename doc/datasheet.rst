@@ -118,9 +118,9 @@ In OFF and SLEEP pd opens every branch between vdda and vssa and awake is low, a
 Performance
 -----------
 
-The figures are from the clean-clone CI run of commit 086e531 on this machine (started 07:00 UTC on 2026-12-21, ``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml`` side by side, their ``spec/table.md`` and ``spec/values.csv``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). Both runs ended in SIGNOFF PASS, and CI exited with 0. In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same netlists at the same corner and seed. The logic and flow rows are in the Sequencer section below.
+The figures are from the clean-clone CI run of commit c9df7f9 on this machine (started 08:11 UTC on 2026-12-21, ``signoff run signoff/eisfir.toml`` and ``signoff run signoff/ladder.toml`` side by side, their ``spec/table.md`` and ``spec/values.csv``), at the corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap bcs; fast_hot: ff, 1.32 V, 85 C, res and cap wcs). Both runs ended in SIGNOFF PASS, and CI exited with 0. In every whole-macro bench the ladder is the extracted netlist of its drawn layout, and the bias, amplifiers, banks, switches and core logic are the schematic with the kit's devices, junction areas and estimated wire loads. The model rows come from the real-number model, whose parameters the model bench takes from block runs of the same netlists at the same corner and seed. The logic and flow rows are in the Sequencer section below.
 
-This run has the finished sequencer, with the burst schedule, the strobe hold and the cont synchroniser. Under the stimuli of every whole-macro bench (cont = 1, and en falling 14 clocks after a strobe in the wakeup bench) its outputs are the same clock for clock as those of the sequencer before, as compared while it was changed (``tests/test_sequencer_vectors.py`` now holds the digests of the recorded vectors and of the live benches' traces), and every figure of the whole-macro benches came out the same to the last printed digit as in the clean-clone run of commit ac6b075, the run before the sequencer was finished.
+This run has the finished sequencer, with the burst schedule, the strobe hold and the cont synchroniser. Under the stimuli of every whole-macro bench (cont = 1, and en falling 14 clocks after a strobe in the wakeup bench) its outputs are the same clock for clock as those of the sequencer before, as compared while it was changed (``tests/test_sequencer_vectors.py`` now holds the digests of the recorded vectors and of the live benches' traces), and every figure of the whole-macro benches came out the same to the last printed digit as in the clean-clone run of commit ac6b075, the run before the sequencer was finished, and as in the run of commit 086e531 between them.
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +641,7 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run of commit 086e531 took 3,397 s (57 minutes) of wall time and 25,462 s of CPU (25,338 s user and 124 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores, and ended in SIGNOFF PASS for the macro and the ladder. The run before it, of commit ac6b075, without the sequencer's flow and logic benches, took 3,451 s and 25,449 s, and the one before that, of commit 21d9ea3, 3,295 s and 24,416 s. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the flow and logic run beside the long transistor runs and the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 1.2 to 1.7 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 30 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
+The clean-clone CI run of commit c9df7f9 took 3,622 s (60 minutes) of wall time and 27,167 s of CPU (27,037 s user and 130 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores, and ended in SIGNOFF PASS for the macro and the ladder. The run before it, of commit 086e531, with the same benches and the flow's earlier control-output check, took 3,397 s and 25,462 s, the run of commit ac6b075, without the sequencer's flow and logic benches, 3,451 s and 25,449 s, and the run of commit 21d9ea3 3,295 s and 24,416 s, so the same work moved by 7% in wall time from one run to the next. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the flow and logic run beside the long transistor runs and the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 1.2 to 1.8 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 30 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
 
 Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
 
@@ -657,47 +657,47 @@ Every whole-macro bench prints the seconds that ngspice reports for its transien
    * - function
      - live
      - 224
-     - 1712, 1.53, 88.0
-     - 1680, 1.50, 86.4
-     - 1845, 1.65, 93.1
+     - 1879, 1.68, 88.0
+     - 1847, 1.65, 86.4
+     - 1935, 1.73, 93.1
    * - stopband
      - replayed
      - 232.4
-     - 1475, 1.27, 65.7
-     - 1467, 1.26, 66.7
-     - 1512, 1.30, 68.2
+     - 1559, 1.34, 65.7
+     - 1574, 1.36, 66.7
+     - 1661, 1.43, 68.2
    * - wakeup
      - live
      - 150
-     - 1092, 1.46, 83.6
-     - 1067, 1.42, 80.4
-     - 1163, 1.55, 87.4
+     - 1246, 1.66, 83.6
+     - 1209, 1.61, 80.4
+     - 1166, 1.56, 87.4
    * - agreement (its transistor run)
      - replayed
      - 152.4
-     - 914 s of CPU
+     - 919 s of CPU
      -
      -
    * - image (each of 6 samples)
      - replayed
      - 114
-     - 668 to 766, 1.25 on sample 1, 68.4
+     - 683 to 766, 1.21 on sample 1, 68.4
      -
      -
    * - power
      - replayed
      - 52.4
-     - 340, 1.30, 56.8
+     - 328, 1.25, 56.8
      -
      -
    * - powerdown (85 C)
      - replayed
      - 30
-     - 8, 0.05, 2.8
+     - 6, 0.04, 2.8
      -
      -
 
-The model bench's 48 mismatch samples and 3 nominal runs took 65 to 85 s of CPU each in runs made while designing, 141 and 150 s for the two samples rerun with the mended starting point beside other work, and about 15 minutes of the CI run's wall time on eight cores. The agreement bench's model half took 70 s. The flow bench took 584 s of wall time and 577 s of CPU on one core, and the logic and reset benches about 20 s together. The function and stopband runs are the longest single runs (24 to 31 minutes of analysis each), and the image bench, with six samples, costs the most in all among the transistor rows. The spec check of the macro's configuration took 3,145 s of wall time and its three planted faults 166 s. The CPU of the block benches, the ladder's checks and the tests was not measured apart from the total.
+The model bench's 48 mismatch samples and 3 nominal runs took 65 to 85 s of CPU each in runs made while designing, 141 and 150 s for the two samples rerun with the mended starting point beside other work, and about 15 minutes of the CI run's wall time on eight cores. The agreement bench's model half took 74 s. The flow bench took 593 s of wall time and 588 s of CPU on one core, and the logic and reset benches about 20 s together. The function and stopband runs are the longest single runs (26 to 32 minutes of analysis each), and the image bench, with six samples, costs the most in all among the transistor rows. The spec check of the macro's configuration took 3,365 s of wall time and its three planted faults 186 s. The CPU of the block benches, the ladder's checks and the tests was not measured apart from the total.
 
 The time-outs of the whole-macro benches in ``signoff/eisfir.toml`` are set from the slower earlier runs with about half again as margin: 75 minutes for function and stopband, 45 for wakeup and image, and 50 for agreement (2.7 s a clock over its 762 clocks plus the model's block runs). The model bench has 10 minutes a sample, the flow 25 minutes (about twice its time on one core), and the logic and reset benches 5 minutes each.
 

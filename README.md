@@ -26,7 +26,7 @@ The ladder's legs steer to the integrator's virtual ground (vg) or to a dump nod
 
 ## Results
 
-The figures below are from the clean-clone CI run of commit 086e531 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`), which ended in SIGNOFF PASS for the macro and for the ladder. In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has the wake schedule, integration notes, every corner's figure, DC accuracy, the noise estimate, the supply current of the wake schedule, the model, the block figures, the sequencer's logic and flow, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. Figures that are not met, and parts of the design review that are open, are listed in `signoff/pending`, which CI prints.
+The figures below are from the clean-clone CI run of commit c9df7f9 on this machine (`signoff run signoff/eisfir.toml` and `signoff run signoff/ladder.toml`, their `spec/table.md`), which ended in SIGNOFF PASS for the macro and for the ladder. In every whole-macro bench the ladder is the extracted netlist of its drawn layout and the other blocks are the schematic with estimated wire loads. The model rows come from the real-number model, whose parameters its bench takes from block runs of the same netlists at the same corner and seed. The datasheet in `doc/datasheet.rst` has the wake schedule, integration notes, every corner's figure, DC accuracy, the noise estimate, the supply current of the wake schedule, the model, the block figures, the sequencer's logic and flow, the ladder's layout, the crossed corners, mismatch, the recorded runs, the convergence run and the simulation cost. Figures that are not met, and parts of the design review that are open, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below are from the clean-clone CI run of commit 086e531 on this mach
 | flow_violations, flow_setup, flow_hold: sequencer through the stock OpenROAD flow, slow and fast with a 5% derate | 0 max, 0 ns min, 0 ns min | 0, 158.84 ns, 0.056 ns | slow (setup), fast (hold) | met |
 | flow_unregistered_outputs (the project's own row): control bits not straight from a flip-flop | 0 max | 0 | no corner | met |
 
-Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. The noise estimate from .noise gives 119 uV rms of source EMF from 1 Hz to 10 kHz at typical (57.4 dB against a full-scale sine), mostly the amplifier's 1/f noise. With cont = 0 the wake schedule draws 3.64 uA on average at typical, computed from the active power and the power-down current. CI took 3,397 s (57 minutes) of wall time and 25,462 s of CPU alone on eight cores, within the 90 minutes that it is held to here but over the specification's aim of 30 minutes, which is listed in `signoff/pending`. A machine of fewer than eight cores cannot run it within CI's 120 minutes.
+Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. The noise estimate from .noise gives 119 uV rms of source EMF from 1 Hz to 10 kHz at typical (57.4 dB against a full-scale sine), mostly the amplifier's 1/f noise. With cont = 0 the wake schedule draws 3.64 uA on average at typical, computed from the active power and the power-down current. CI took 3,622 s (60 minutes) of wall time and 27,167 s of CPU alone on eight cores, within the 90 minutes that it is held to here but over the specification's aim of 30 minutes, which is listed in `signoff/pending`. A machine of fewer than eight cores cannot run it within CI's 120 minutes.
 
 ## Running
 
