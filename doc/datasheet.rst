@@ -107,7 +107,35 @@ en low or rst_n asserted leads from any state through OFF, and the next WAKE res
 Integration notes
 -----------------
 
-vcm must come from a low-impedance reference. Every out reset, read and bank reset draws its charge from vcm, and the benches drive it from 0.6 V through 100 ohm with 10 nF, which the figures in this datasheet assume. A reference of 1 kohm and 100 nF settles over 100 us and left the first sample 0.25% low (design review, finding 16). The reference should rise with vdda, as the benches' does, because vcm held up while vdda is off forward-biases PMOS drains against unpowered wells.
+vcm must come from a low-impedance reference. Every out reset, read and bank reset draws its charge from vcm, and the benches drive it from 0.6 V through 100 ohm with 10 nF, which the figures in this datasheet assume. A reference of 1 kohm and 100 nF settles over 100 us and left the first sample 0.25% low (design review, finding 16). The reference should rise with vdda, as the benches' does, because vcm held up while vdda is off forward-biases PMOS drains against unpowered wells. en should rise only once vcm has settled, at least 10 us (ten time constants of the 100 ohm and 10 nF reference) after vdda reaches its range. The wake resets bank 0 of each path to the vcm of that moment, so an earlier en leaves the first sample of each path in the first wake after power-up outside the 0.5% bound at -80% of full scale at fast_hot, and that wake-up then exceeds 40 us. At -80% the bound is about half as wide as at +80%, because the offset (DC accuracy) is positive, while the first window's error is about the same at either sign.
+
+That case was seen in four whole-macro runs at fast_hot made outside the benches (their deck is not kept in the project): schematic blocks with the extracted ladder, the sequencer's outputs replayed clock for clock, cont = 1, a DC source EMF of vcm - 0.1 V (-80% of full scale) behind the divider's 100 kohm, 1 pF on out, vdda, vddd and the reference rising in 200 ns and vcm following through 100 ohm with 10 nF. Each bank's first sample was compared with that bank's later read, against 0.5% of the later read's distance from vcm (0.456 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rst_n and en rise at
+     - path A, first sample's error
+     - path B, first sample's error
+     - wake-up
+   * - 0.2 us and 0.2 us, as vdda reaches its value
+     - 0.512 mV, 112% of the bound
+     - 0.573 mV, 126%
+     - 51.9 us, over the 40 us limit
+   * - 0.4 us and 0.6 us, about the benches' 0.35 and 0.55 us
+     - 0.408 mV, 89%
+     - 0.469 mV, 103%
+     - 51.7 us, over the 40 us limit (path A's first sample is within at 31.7 us, path B's is not)
+   * - 1.0 us and 2.0 us
+     - 0.078 mV, 17%
+     - 0.140 mV, 31%
+     - 31.5 us
+   * - 10 us and 10 us
+     - 0.065 mV, 14%
+     - 0.001 mV, 0%
+     - 31.9 us
+
+The benches raise rst_n and en at 0.35 and 0.55 us (function and wakeup, sequencer live) or at 0.3 and 0.5 us (the recorded vectors), before vcm has settled, and the wakeup bench meets its row at every corner because its first wake is at +80% of full scale. The runs above were made at fast_hot only. No bench checks the condition on en.
 
 vddd and vdda should come from the same regulator and stay within 50 mV of each other. With vddd 60 mV below vdda a function run at typical lost 0.19 dB and its supply power moved by 1 nW (Recorded runs).
 
@@ -150,7 +178,7 @@ This run has the finished sequencer, with the burst schedule, the strobe hold an
      - 31.75
      - 31.75
      - 31.75
-   * - wakeup: first sample's error as a share of the 0.5% bound, first and second wake
+   * - wakeup: path A's bank 0, first sample's error as a share of the 0.5% bound, first wake (+80%) and second wake (-80%)
      -
      - 0.586, 0.095
      - 0.554, 0.036
@@ -193,7 +221,7 @@ This run has the finished sequencer, with the burst schedule, the strobe hold an
 
 The model rows' figures are the worst of the 16 samples. Every sample met the 40 dB row (45.12 to 45.20 dB at typical, 44.96 to 45.79 dB at slow_cold and 44.67 to 44.73 dB at fast_hot), and the 45 dB stretch is missed at slow_cold and fast_hot, as the architecture's stopband budget expects with the measured lag of the ladder's low legs. The worst point of the model lies at the 2.09 MHz sidelobe at typical and fast_hot and at 143 kHz at slow_cold.
 
-The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is set by the first sample of each path after the wake, which errs by -0.44 mV (path A) and -0.30 mV (path B) at typical. From the third sample on the typical record gives 76.5 dB, with HD2 at -78 dB and HD3 at -94 dB. The design note on the first window after a wake (``doc/first_window_after_wake.rst``) traces the error to bank 0 being reset while the bench's vcm is still rising after the supply, and to path A's first swap lacking the code edge that every later swap has. A mend in the wake sequence brought the typical function run to 75.29 dB, but its recorded vectors stopped two replayed benches in the solver, so it is not in the sequencer and stays in ``signoff/pending``. The first wake after power-up uses up to 59% of the 0.5% bound for the same reason, against at most 30% for the second wake (design review, finding 45).
+The function runs give a gain of 1.508, 1.717 and 1.330 from source EMF to out at typical, slow_cold and fast_hot. Their SNDR is set by the first sample of each path after the wake, which errs by -0.44 mV (path A) and -0.30 mV (path B) at typical. From the third sample on the typical record gives 76.5 dB, with HD2 at -78 dB and HD3 at -94 dB. The design note on the first window after a wake (``doc/first_window_after_wake.rst``) traces the error to bank 0 being reset while the bench's vcm is still rising after the supply, and to path A's first swap lacking the code edge that every later swap has. A mend in the wake sequence brought the typical function run to 75.29 dB, but its recorded vectors stopped two replayed benches in the solver, so it is not in the sequencer and stays in ``signoff/pending``. In the wakeup bench the first sample of the first wake after power-up, path A's bank 0 at +80% of full scale, uses up to 59% of the 0.5% bound for the same reason, against at most 30% for the first sample of the second wake, again path A's bank 0, at -80% (design review, finding 45). With the benches' power-up timing, path B's first sample in a first wake at -80% of full scale lies at the 0.5% bound at fast_hot, which is why en should rise only once vcm has settled (Integration notes).
 
 The agreement bench runs its own transistor run at typical (152.4 us, zero input on path A's first three windows, then 10 kHz and 100 kHz in sine and cosine phase) and the model characterised at typical. It gives 49.21 dB from the transistors and 49.25 dB from the model at 100 kHz. The section on agreement at 100 kHz in the note on the virtual ground and the stopband (``doc/stopband_mechanism.rst``) sizes each term of the model against the transistors.
 
@@ -308,7 +336,7 @@ The DC gain lies 3.2% above the function run's gain at 10 kHz, by the window's o
 
 At zero input every held sample sits above vcm. The offset comes from the ladder's steering gates. Every code change moves their channel and overlap charge, and a leg's share of it reaches vg while the leg is steered to vg and the dump node while it is steered away, so the switching is rectified into charge of one sign, about 0.98 pC a window at typical and none in clocks where the code holds. It does not follow the input, and the four banks of a nominal run agree within 3 uV once past the first window after a wake. It is 19% of the +/- 0.2 V output range at typical and moves with the MOS corner and temperature, from 23.9 mV at slow_cold to 46.3 mV at fast_hot, which is 24.5, 13.5 and 33.7 mV of source EMF at the DC gain. The convergence run below puts it 2.4% higher at reltol 1e-5 than at the sign-off tolerance. Over the six mismatch samples it spreads from 28 to 59 mV at out, with both banks of a path within 0.3 mV of each other and the paths apart, as an amplifier's offset acting through the ladder's output conductance would move it (see Mismatch). The image runs draw their own mismatch, so their samples are not the amplifier bench's seeds. Smaller steering gates, gate edges shaped so that the NMOS and PMOS charges cancel, or a code order that steers each leg's charge both ways are the levers for a later revision.
 
-The first window of each path after a wake errs further (design note on the first window after a wake, ``doc/first_window_after_wake.rst``). In the first wake after power-up, while the bench's vcm still rises with the supply, the first samples of path A and path B lie 0.44 and 0.30 mV below the later ones at typical, 0.3% of the amplitude at 80% of full scale. Path B's first window is bank 0's zero-input sample in the stopband run, hence its lower offset in the table. A later wake finds vcm settled, and only path A's missing code edge, 0.06 to 0.10 mV, remains. With cont = 0 every burst starts with a wake, so in each burst of 16 the first sample of each path carries this error, and the mean of a burst moves by 0.05 mV at most after power-up and by under 0.01 mV in later bursts. A user who needs the last 0.1% drops the first two samples of a burst.
+The first window of each path after a wake errs further (design note on the first window after a wake, ``doc/first_window_after_wake.rst``). In the first wake after power-up, while the bench's vcm still rises with the supply, the first samples of path A and path B lie 0.44 and 0.30 mV below the later ones at typical, 0.3% of the amplitude at 80% of full scale. Path B's first window is bank 0's zero-input sample in the stopband run, hence its lower offset in the table. A later wake finds vcm settled, and only path A's missing code edge, 0.06 to 0.10 mV, remains. en raised once vcm has settled, as the Integration notes ask, makes the first wake after power-up such a later wake, as the run there with en at 10 us shows. With cont = 0 every burst starts with a wake, so in each burst of 16 the first sample of each path carries this error, and the mean of a burst moves by 0.05 mV at most after power-up and by under 0.01 mV in later bursts. A user who needs the last 0.1% drops the first two samples of a burst.
 
 Noise
 -----

@@ -293,5 +293,10 @@ Found in the design work
    * - 45
      - The bench held vcm at 0.6 V from time zero while vdda ramped from 0 V, so PMOS drains at vcm were forward-biased against unpowered wells and the bank plates were left at 0.63 to 0.65 V in power-down, a state the chip never sees because its reference runs from the same supply. Image sample 6 stopped at the wake edge in that state.
      - minor
-     - The bench's reference rises with vdda. One reference, ``benches/reference.inc``, serves the whole-macro benches and the startup, ota and stability benches, so the startup bench's supply ramps also bring vcm up with the supply. The plates now sit at 0.06 V (oa) and 0.30 V (vg) in power-down, and image sample 6 ran to the end in CI. What the stop depends on is in the failure note on the transient tolerance. The first wake after power-up then uses 39% to 59% of the 0.5% bound against 4% to 30% for the second wake.
+     - The bench's reference rises with vdda. One reference, ``benches/reference.inc``, serves the whole-macro benches and the startup, ota and stability benches, so the startup bench's supply ramps also bring vcm up with the supply. The plates now sit at 0.06 V (oa) and 0.30 V (vg) in power-down, and image sample 6 ran to the end in CI. What the stop depends on is in the failure note on the transient tolerance. The first sample of the first wake after power-up, path A's bank 0, then uses 39% to 59% of the 0.5% bound against 4% to 30% for the second wake.
      - every whole-macro bench, startup, ota and stability; wakeup prints wake1_first_share
+   * - 46
+     - en raised as vdda reached its value put both first samples outside the 0.5% bound at -80%, fast_hot.
+     - minor
+     - Datasheet: en once vcm has settled, 10 us after vdda.
+     - no bench; the runs in the datasheet's Integration notes

@@ -32,7 +32,7 @@ The figures below are from the clean-clone CI run of commit c9df7f9 on this mach
 |---|---|---|---|---|
 | function_typical, function: SNDR of 10 kHz at 80% of full scale, whole macro with the sequencer live | 40 dB min | 57.60 dB | typical | met at every corner (58.54 dB at slow_cold, 58.59 dB at fast_hot); 72.85 to 76.51 dB from the third sample on |
 | stopband: 100 kHz, 300 kHz and 1.5 MHz below 10 kHz | 35 dB min | 48.77 dB | fast_hot | met at every corner, extracted ladder |
-| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met; the first sample uses at most 59% of the 0.5% bound (typical, first wake after power-up) |
+| wakeup at +80% and -80% of full scale | 40 us max | 31.75 us | every corner | met with its first wake at +80%; a first wake at -80% at fast_hot meets it with en after vcm has settled, not with the benches' power-up timing (datasheet, Integration notes) |
 | agreement: model less transistors at 100 kHz | 3 dB max | 0.04 dB | typical | met (model 49.25 dB, transistors 49.21 dB) |
 | image: interleaving image over 6 mismatch samples | 35 dB min | 59.81 dB | typical, sample 1 | met in every sample |
 | active_power | 40 uW max | 23.60 uW | typical | met |
