@@ -47,7 +47,7 @@ The figures below are from the clean-clone CI run of commit c9df7f9 on this mach
 | flow_violations, flow_setup, flow_hold: sequencer through the stock OpenROAD flow, slow and fast with a 5% derate | 0 max, 0 ns min, 0 ns min | 0, 158.84 ns, 0.056 ns | slow (setup), fast (hold) | met |
 | flow_unregistered_outputs (the project's own row): control bits not straight from a flip-flop | 0 max | 0 | no corner | met |
 
-Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. The noise estimate from .noise gives 119 uV rms of source EMF from 1 Hz to 10 kHz at typical (57.4 dB against a full-scale sine), mostly the amplifier's 1/f noise. With cont = 0 the wake schedule draws 3.64 uA on average at typical, computed from the active power and the power-down current. CI took 3,622 s (60 minutes) of wall time and 27,167 s of CPU alone on eight cores, within the 90 minutes that it is held to here but over the specification's aim of 30 minutes, which is listed in `signoff/pending`. A machine of fewer than eight cores cannot run it within CI's 120 minutes.
+Each bank's output at zero input sits 23.9 mV (slow_cold) to 46.3 mV (fast_hot) above vcm, the charge of the ladder's steering gates, which is the macro's main untrimmed DC error. The noise estimate from .noise gives 119 uV rms of source EMF from 1 Hz to 10 kHz at typical (57.4 dB against a full-scale sine), mostly the amplifier's 1/f noise. With cont = 0 the wake schedule draws 3.64 uA on average at typical, computed from the active power and the power-down current. CI took 3,622 s (60 minutes) of wall time and 27,167 s of CPU alone on eight cores (the clean-clone run of commit 859e537, which changed documents only, gave the same figures and time points in 2,233 s and 16,586 s of CPU on a faster day), within the 90 minutes that it is held to here but over the specification's aim of 30 minutes, which is listed in `signoff/pending`. A machine of fewer than eight cores cannot run it within CI's 120 minutes.
 
 ## Running
 
