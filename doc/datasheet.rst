@@ -669,9 +669,11 @@ The stopband rows above are on the extracted ladder. In a run at typical with th
 Simulation cost
 ---------------
 
-The clean-clone CI run of commit c9df7f9 took 3,622 s (60 minutes) of wall time and 27,167 s of CPU (27,037 s user and 130 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores, and ended in SIGNOFF PASS for the macro and the ladder. The run before it, of commit 086e531, with the same benches and the flow's earlier control-output check, took 3,397 s and 25,462 s, the run of commit ac6b075, without the sequencer's flow and logic benches, 3,451 s and 25,449 s, and the run of commit 21d9ea3 3,295 s and 24,416 s, so the same work moved by 7% in wall time from one run to the next. The clean-clone CI run of commit 859e537 (started 22:05 UTC on 2026-12-21), whose change from c9df7f9 is in documents only, ended in SIGNOFF PASS for the macro and the ladder with every figure of its ``spec/values.csv`` and every whole-macro run's time points a clock the same as in the run of c9df7f9, and took 2,233 s (37 minutes) of wall time and 16,586 s of CPU (16,501 s user and 86 s system), 39% less CPU than that run for the same work. top's steal time (st), sampled every 30 s, stayed at 0.1% or less through it; the run of c9df7f9 recorded no steal time. The table below gives the run of c9df7f9, whose analysis seconds were 1.7 to 1.9 times those of the run of 859e537. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the flow and logic run beside the long transistor runs and the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 1.2 to 1.8 s in this run. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 30 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
+The clean-clone CI run of commit c9df7f9 took 3,622 s (60 minutes) of wall time and 27,167 s of CPU (27,037 s user and 130 s system, the kernel's rusage of every process that ``.ci/run`` started, from ``/usr/bin/time`` around it), alone on the machine's eight cores, and ended in SIGNOFF PASS for the macro and the ladder. The run before it, of commit 086e531, with the same benches and the flow's earlier control-output check, took 3,397 s and 25,462 s, the run of commit ac6b075, without the sequencer's flow and logic benches, 3,451 s and 25,449 s, and the run of commit 21d9ea3 3,295 s and 24,416 s, so the same work moved by 7% in wall time from one run to the next. ``.ci/run`` starts the ladder's configuration on one core beside the macro's, which signoff gives every core, and signoff starts the macro's runs in the order of its rows, longest first, so the flow and logic run beside the long transistor runs and the model's 51 short runs fill the cores at the end. The earlier clean-clone runs, before the rows were reordered and without the model and agreement benches, took 4,469 to 5,380 s of wall time and 25,377 to 29,325 s of CPU on the same machine, with a whole-macro clock costing 2.1 to 2.7 s of analysis against 1.2 to 1.8 s in the run of c9df7f9. The same work costs up to a third more from one run to the next here, so the 90 minutes to which CI is held on eight cores leave about 30 minutes for a slow day. A machine of two cores would need about 12,000 s of CPU to finish within CI's 120 minutes, which no lever short of fewer rows, corners or samples reaches, so CI cannot run in time on a machine of fewer than eight cores. The specification's aim of 30 minutes is not met, and the miss is listed in ``signoff/pending``.
 
-Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores. The table gives them for the CI run above. The macro holds about 620 PSP transistors.
+The clean-clone CI run of commit 859e537 (started 22:05 UTC on 2026-12-21), whose change from c9df7f9 is in documents only, ended in SIGNOFF PASS for the macro and the ladder with every figure of its ``spec/values.csv`` and every whole-macro run's time points a clock the same as in the run of c9df7f9, and took 2,233 s (37 minutes) of wall time and 16,586 s of CPU (16,501 s user and 86 s system), 39% less CPU than that run for the same work. top's steal time (st), sampled every 30 s, stayed at 0.1% or less through it; the run of c9df7f9 recorded no steal time. The analysis seconds of its function, stopband, wakeup and power runs were 52% to 59% of those in the table below, and its image samples took 408 to 436 s against 683 to 766 s.
+
+Every whole-macro bench prints the seconds that ngspice reports for its transient (analysis_s), the same a 5 MHz clock and the time points a clock (``eisfir/runtime.py``). ngspice times the analysis by the clock on the wall, so these seconds exceed the run's CPU seconds when runs share cores. The table gives them for the CI run of commit c9df7f9. The macro holds about 620 PSP transistors.
 
 .. list-table::
    :header-rows: 1
